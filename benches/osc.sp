@@ -1,0 +1,25 @@
+taphase osc bench: whole circuit at code 64
+.include spice/taphase_core.spice
+.include spice/taphase.spice
+.include benches/fixture.spice
+
+* enable at 100 ns, code 64
+ven en_drive 0 pwl(0 0 99.5n 0 100.5n {vdd})
+vcode6 code_drive6 0 {vdd}
+vcode5 code_drive5 0 0
+vcode4 code_drive4 0 0
+vcode3 code_drive3 0 0
+vcode2 code_drive2 0 0
+vcode1 code_drive1 0 0
+vcode0 code_drive0 0 0
+
+.control
+save en iout_p0 iout_p1 iout_p2 i(vsense0) i(vsense1) i(vsense2) i(vsupply)
+tran 0.2n 4u
+let supply_ma = i(vsupply)*1e3
+meas tran supply_mean_ma avg supply_ma from=3u to=4u
+set wr_singlescale
+set wr_vecnames
+wrdata osc.dat i(vsense0) i(vsense1) i(vsense2) v(en) v(iout_p0) v(iout_p1) v(iout_p2)
+.endc
+.end

@@ -1,0 +1,825 @@
+#!/usr/bin/env tclsh
+# taphase characterisation sweeps
+
+source [file join [file dirname [file normalize [info script]]] sweep_common.tcl]
+source [file join $sweep::root meas taphase_meas.tcl]
+
+set usage {usage: sweep.tcl spread|critical|codes ?-jobs N? ?-corners {NAME ...}?
+       spread:   ?-currents {UA ...}?
+       critical: ?-sides {UM ...}|FROM:TO:STEP?
+       codes:    ?-codes {CODE ...}?}
+
+set defaults {
+    spread {-jobs 6 -corners {} -currents {6 8 10 12 14 16}}
+    critical {-jobs 6 -corners {tt} -sides 15.6:16.8:0.1}
+    codes {-jobs 6 -corners {tt} -codes {0 64 127}}
+}
+
+# Timing and fixed figures of the sweeps
+set enable_time 100e-9
+set spread_stop 3u
+set critical_stop 5u
+set codes_stop 4u
+set early_window {1.0e-6 1.5e-6}
+set late_window {4.5e-6 5.0e-6}
+set start_margin 1.04
+set held_growth [expr {log(0.5)}]
+set floor_mvpp 5.0
+set k0_ratio 2.0
+set dac_base 112
+set dac_full 176
+set dac_codes 127
+set spread_margin 1.353
+set range_low_mhz 17.0
+set range_high_mhz 23.0
+set target_mhz 20.0
+set step_limit_pct 1.0
+set phase_limit_deg 30.0
+set settle_margin_us 1.0
+set diode_device {sky130_fd_pr__nfet_01v8 L=1 W=9 nf=9}
+
+# Return the reference current in uA at a temperature
+proc iref_ua {temp} {
+    return [expr {10.0 * ($temp + 273.15) / 300.15}]
+}
+
+proc dac_current_ua {temp code} {
+    global dac_base dac_full
+    return [expr {[iref_ua $temp] * ($dac_base + $code) / double($dac_full)}]
+}
+
+# Expand FROM:TO:STEP into a list
+proc expand_range {text} {
+    if {![regexp {^([0-9.]+):([0-9.]+):([0-9.]+)$} $text -> from to step]} {
+        return $text
+    }
+    set values {}
+    set count [expr {int(round(($to - $from) / $step))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend values [format %.4g [expr {$from + $index * $step}]]
+    }
+    return $values
+}
+
+# Write the control block of a transient run
+proc control_block {stop saves columns file} {
+    return [join [list \
+        .control \
+        "save [join $saves]" \
+        "tran 0.2n $stop" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata $file [join $columns]" \
+        .endc \
+        .end] \n]
+}
+
+# Write the drive sources of the fixture for one code
+proc code_sources {code} {
+    global enable_time
+    set lines [list "ven en_drive 0 pwl(0 0 [expr {$enable_time * 1e9 - 0.5}]n 0 [expr {$enable_time * 1e9 + 0.5}]n {vdd})"]
+    for {set bit 6} {$bit >= 0} {incr bit -1} {
+        set level [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]
+        lappend lines "vcode$bit code_drive$bit 0 $level"
+    }
+    return [join $lines \n]
+}
+
+# Write a whole-top deck on the bench fixture
+proc top_deck {title corner core top code stop saves columns file} {
+    return [join [list \
+        "taphase sweep: $title" \
+        [sweep::corner_header $corner] \
+        ".include [sweep::cell_library]" \
+        [sweep::leaf_includes $sweep::leaf_cells] \
+        ".include $core" \
+        ".include $top" \
+        ".include [sweep::input benches/fixture.spice]" \
+        [code_sources $code] \
+        [control_block $stop $saves $columns $file]] \n]
+}
+
+# Make a copy of the top whose core takes a C1 side
+proc top_with_side {side} {
+    set result {}
+    set found 0
+    foreach statement [sweep::statements [sweep::slurp spice/taphase.spice]] {
+        set name [lindex [regexp -inline {\S+} [lindex $statement 0]] 0]
+        if {[string equal -nocase $name xcore]} {
+            if {![regexp {\mtaphase_core\s*$} [lindex $statement end]]} {
+                error "spice/taphase.spice: xcore does not end with taphase_core"
+            }
+            lset statement end "[string trimright [lindex $statement end]] c1_side=$side"
+            incr found
+        }
+        lappend result $statement
+    }
+    if {$found != 1} {
+        error "spice/taphase.spice: $found xcore instances"
+    }
+    return [sweep::join_statements $result]
+}
+
+# Make a copy of the core with instances removed and an optional C1 side
+proc core_variant {pattern expected {side ""}} {
+    set text [sweep::slurp spice/taphase_core.spice]
+    if {$pattern ne ""} {
+        lassign [sweep::drop $text $pattern] text dropped
+        if {$dropped != $expected} {
+            error "spice/taphase_core.spice: $dropped instances match $pattern, $expected expected"
+        }
+    }
+    if {$side ne ""} {
+        if {![regsub {(\mc1_side=)\S+} $text "\\1$side" text]} {
+            error "spice/taphase_core.spice: no c1_side parameter"
+        }
+    }
+    return $text
+}
+
+# Read the C1 and C2 figures of the core
+proc core_capacitance {} {
+    set text [sweep::slurp spice/taphase_core.spice]
+    set law [sweep::mim_law]
+    set c2_side {}
+    foreach statement [sweep::statements $text] {
+        set line [join $statement " "]
+        if {[regexp -nocase {^xc2_0\s.*\mW=([0-9.]+)\s+L=([0-9.]+)} $line -> width length]} {
+            set c2_side [list $width $length]
+        }
+    }
+    if {$c2_side eq ""} {
+        error "spice/taphase_core.spice: no xc2_0 capacitor"
+    }
+    if {![regexp {\mc1_side=([0-9.]+)} $text -> c1_side]} {
+        error "spice/taphase_core.spice: no c1_side parameter"
+    }
+    set wire_a [sweep::capacitor_value $text cw_a0]
+    set wire_b [sweep::capacitor_value $text cw_b0]
+    set c2 [expr {[sweep::mim_cap $law {*}$c2_side] + $wire_b}]
+    return [dict create law $law c2 $c2 wire_a $wire_a wire_b $wire_b c2_side $c2_side c1_side $c1_side]
+}
+
+proc ratio_at_side {caps side} {
+    set c1 [expr {[sweep::mim_cap [dict get $caps law] $side $side] + [dict get $caps wire_a]}]
+    return [expr {[dict get $caps c2] / $c1}]
+}
+
+proc side_for_ratio {caps ratio} {
+    set c1 [expr {[dict get $caps c2] / $ratio - [dict get $caps wire_a]}]
+    return [sweep::mim_side [dict get $caps law] $c1]
+}
+
+# Write the record header shared by the sweeps
+proc record_run_table {command} {
+    return [sweep::table {Item Value} [list \
+        [list Command "`$command`"] \
+        [list Source [sweep::revision]] \
+        [list {Netlists (md5)} [sweep::input_digests]] \
+        [list Date [clock format [clock seconds] -format "%Y-%m-%d %H:%M"]]]]
+}
+
+proc corner_table {corners} {
+    set rows {}
+    foreach corner $corners {
+        set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typical"}]
+        set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typical"}]
+        lappend rows [list [dict get $corner name] [dict get $corner process] \
+            [dict get $corner vdd] [dict get $corner temp] $res $cap]
+    }
+    return [sweep::table {Corner Process {Supply (V)} {Temperature (C)} Resistors {MIM caps}} $rows]
+}
+
+proc failure_section {results} {
+    set rows {}
+    foreach result $results {
+        if {[dict get $result status] ne "ok"} {
+            lappend rows [list [dict get $result run] [dict get $result status] [dict get $result reason]]
+        }
+    }
+    if {[llength $rows] == 0} {
+        return "Every run was simulated and measured."
+    }
+    return [sweep::table {Run Status Reason} $rows]
+}
+
+# Simulate the prepared runs and sort out the failures
+proc simulate {runs jobs output} {
+    set folders {}
+    foreach run $runs {
+        lappend folders [dict get $run folder]
+    }
+    sweep::run_all $folders $jobs
+    set checked {}
+    foreach run $runs {
+        set reason [sweep::run_error [dict get $run folder] $output]
+        if {$reason ne ""} {
+            dict set run status failed
+            dict set run reason $reason
+        } else {
+            dict set run status ok
+            dict set run reason ""
+        }
+        lappend checked $run
+    }
+    return $checked
+}
+
+proc measure_runs {runs} {
+    set measured {}
+    foreach run $runs {
+        if {[dict get $run status] eq "ok"} {
+            lassign [sweep::measure_osc [dict get $run folder] [dict get $run vdd]] alive figures
+            if {$alive} {
+                dict set run figures $figures
+            } else {
+                dict set run status "no oscillation"
+                dict set run reason $figures
+            }
+        }
+        lappend measured $run
+    }
+    return $measured
+}
+
+proc figure {run name} {
+    if {[dict get $run status] ne "ok" || ![dict exists $run figures $name]} {
+        return ""
+    }
+    return [dict get $run figures $name]
+}
+
+proc status_cell {run name {format %.3f}} {
+    set status [dict get $run status]
+    if {$status ne "ok"} {
+        return $status
+    }
+    return [sweep::number [figure $run $name] $format]
+}
+
+proc sim_failures {runs} {
+    set count 0
+    foreach run $runs {
+        if {[dict get $run status] eq "failed"} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# Flag measured runs that are not a steady three-phase ring
+proc steady_remark {run} {
+    global codes_stop phase_limit_deg settle_margin_us
+    if {[dict get $run status] ne "ok"} {
+        return ""
+    }
+    set stop_us [expr {[sweep::spice_number $codes_stop] * 1e6}]
+    set reasons {}
+    if {[figure $run phase_err_deg] > $phase_limit_deg} {
+        lappend reasons "phase error over $phase_limit_deg deg"
+    }
+    if {[figure $run startup_us] > $stop_us - $settle_margin_us} {
+        lappend reasons "start-up not over"
+    }
+    if {[llength $reasons] == 0} {
+        return ""
+    }
+    return "not steady ([join $reasons {, }])"
+}
+
+# Frequency against bias current at the corners
+proc run_spread {options command} {
+    global spread_stop diode_device enable_time
+    set corners [sweep::read_corners]
+    if {[llength [dict get $options -corners]] > 0} {
+        set corners [sweep::select_corners $corners [dict get $options -corners]]
+    }
+    set currents [dict get $options -currents]
+    set base [file join $sweep::root build sweep spread]
+    file delete -force $base
+    sweep::snapshot $base
+
+    # Take the core's neighbours and the electrodes from the product files
+    set top [sweep::pick [sweep::slurp spice/taphase.spice] {^(xcore|xvmid|cw_vmid|cw_nbias|cw_sbias)$}]
+    set electrodes [sweep::pick [sweep::slurp benches/fixture.spice] {^(relectrode|celectrode|vsense)\w*$}]
+    set dac [sweep::slurp build/xschem/taphase_dac.spice]
+    if {[regexp -nocase -line {^XMNO\s.*$} $dac line] && ![regexp {L=1 W=9 nf=9} $line]} {
+        puts "note: the DAC's nbias diode differs from the bench diode ($diode_device): [string range $line 0 60]"
+    }
+
+    # Write the decks
+    set runs {}
+    foreach corner $corners {
+        foreach current $currents {
+            set name [dict get $corner name]_i$current
+            set folder [file join $base $name]
+            set deck [join [list \
+                "taphase sweep: core alone at $current uA" \
+                [sweep::corner_header $corner] \
+                [sweep::leaf_includes {taphase_ota taphase_gl taphase_vmid}] \
+                ".include [sweep::input spice/taphase_core.spice]" \
+                "vsupply vdda 0 {vdd}" \
+                "vground vssa 0 0" \
+                "inbias vdda nbias ${current}u" \
+                "xnbias nbias nbias vssa vssa $diode_device" \
+                "bsbias vdda sbias I = 10u*(temper+273.15)/300.15" \
+                "xsbias sbias sbias vssa vssa $diode_device" \
+                "ven en 0 pwl(0 0 [expr {$enable_time * 1e9 - 0.5}]n 0 [expr {$enable_time * 1e9 + 0.5}]n {vdd})" \
+                $top \
+                $electrodes \
+                [control_block $spread_stop \
+                    {v(en) v(iout_p0) v(iout_p1) v(iout_p2) i(vsense0) i(vsense1) i(vsense2)} \
+                    {i(vsense0) i(vsense1) i(vsense2) v(en) v(iout_p0) v(iout_p1) v(iout_p2)} osc.dat]] \n]
+            sweep::write_run $folder $deck
+            lappend runs [dict create run $name folder $folder corner $corner current $current \
+                vdd [dict get $corner vdd]]
+        }
+    }
+
+    puts "spread: [llength $corners] corners, [llength $currents] currents"
+    set runs [measure_runs [simulate $runs [dict get $options -jobs] osc.dat]]
+    write_spread $runs $corners $currents $command
+    return [sim_failures $runs]
+}
+
+proc write_spread {runs corners currents command} {
+    global dac_base dac_full dac_codes spread_margin range_low_mhz range_high_mhz target_mhz step_limit_pct diode_device
+
+    # Tabulate frequency against current
+    set rows {}
+    set csv {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set row [list $name]
+        foreach run $runs {
+            if {[dict get [dict get $run corner] name] ne $name} {
+                continue
+            }
+            lappend row [status_cell $run f_osc_mhz %.3f]
+            lappend csv [list $name [dict get $corner process] [dict get $corner vdd] [dict get $corner temp] \
+                [dict get $run current] [figure $run f_osc_mhz] [figure $run sensor_peak_ua] \
+                [figure $run thd_dbc] [figure $run startup_us] [dict get $run status] [dict get $run reason]]
+        }
+        lappend rows $row
+    }
+    set header [list Corner]
+    foreach current $currents {
+        lappend header "$current uA"
+    }
+    set frequency_table [sweep::table $header $rows]
+
+    # Fit each corner
+    set fits [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set points {}
+        foreach run $runs {
+            if {[dict get [dict get $run corner] name] eq $name && [figure $run f_osc_mhz] ne ""} {
+                lappend points [list [dict get $run current] [figure $run f_osc_mhz]]
+            }
+        }
+        set points [lsort -real -index 0 $points]
+        set fit [dict create points [llength $points]]
+        if {[llength $points] >= 2} {
+            set xs {}
+            set ys {}
+            foreach point $points {
+                lappend xs [expr {log([lindex $point 0])}]
+                lappend ys [expr {log([lindex $point 1])}]
+            }
+            dict set fit xs $xs
+            dict set fit ys $ys
+            dict set fit alpha [sweep::slope $xs $ys]
+            lassign [sweep::interpolate $xs $ys [expr {log(10.0)}]] y outside
+            dict set fit f10 [expr {exp($y)}]
+            foreach code [list 0 64 $dac_codes] {
+                set current [dac_current_ua [dict get $corner temp] $code]
+                lassign [sweep::interpolate $xs $ys [expr {log($current)}]] y outside
+                dict set fit current$code $current
+                dict set fit f$code [expr {exp($y)}]
+                dict set fit out$code $outside
+            }
+        }
+        dict set fits $name $fit
+    }
+
+    # Derive the spread figures
+    set fitted {}
+    set missing {}
+    set f10s {}
+    set alphas {}
+    dict for {name fit} $fits {
+        if {![dict exists $fit alpha]} {
+            lappend missing $name
+            continue
+        }
+        lappend fitted $name
+        lappend f10s [dict get $fit f10]
+        lappend alphas [dict get $fit alpha]
+    }
+    set dac_ratio [expr {($dac_base + $dac_codes) / double($dac_base)}]
+    set derived {}
+    if {[llength $fitted] >= 2} {
+        set scope ""
+        if {[llength $missing] > 0} {
+            set scope " over [join $fitted {, }] only ([join $missing {, }] has no fit)"
+        }
+        set spread [expr {[tcl::mathfunc::max {*}$f10s] / [tcl::mathfunc::min {*}$f10s]}]
+        set alpha_min [tcl::mathfunc::min {*}$alphas]
+        set required [expr {($spread_margin * $spread) ** (1.0 / $alpha_min)}]
+        lappend derived [list "Spread S at 10 uA, largest over smallest f$scope" [format %.4f $spread]]
+        lappend derived [list "Smallest alpha$scope" [format %.4f $alpha_min]]
+        lappend derived [list "Required current range (1.353 S)^(1/alpha_min)$scope" [format %.4f $required]]
+        lappend derived [list "DAC range, code 127 over code 0" [format %.4f $dac_ratio]]
+        lappend derived [list "DAC range sufficient$scope" [expr {$dac_ratio >= $required ? "yes" : "no"}]]
+    } else {
+        lappend derived [list "Spread S" "not available, fewer than two corners have a fit"]
+    }
+
+    # Check the code range and the step near 20 MHz
+    set code_rows {}
+    set covered 1
+    set fastest ""
+    dict for {name fit} $fits {
+        if {![dict exists $fit alpha]} {
+            lappend code_rows [list $name n/a n/a n/a n/a n/a]
+            set covered unknown
+            continue
+        }
+        set cells [list $name [format %.3f [dict get $fit alpha]]]
+        foreach code [list 0 64 $dac_codes] {
+            set text [format "%.2f (%.2f uA)" [dict get $fit f$code] [dict get $fit current$code]]
+            if {[dict get $fit out$code]} {
+                append text " extrapolated"
+            }
+            lappend cells $text
+        }
+        set reaches [expr {[dict get $fit f0] <= $range_low_mhz && [dict get $fit f$dac_codes] >= $range_high_mhz}]
+        if {!$reaches && $covered ne "unknown"} {
+            set covered 0
+        }
+        lappend cells [expr {$reaches ? "yes" : "no"}]
+        lappend code_rows $cells
+        if {$fastest eq "" || [dict get $fit f64] > [dict get $fits $fastest f64]} {
+            set fastest $name
+        }
+    }
+    set covered_text [dict get {1 yes 0 no unknown "not known, a corner has no fit"} $covered]
+    lappend derived [list "17 and 23 MHz reached at every corner" $covered_text]
+    if {$fastest ne ""} {
+        set fit [dict get $fits $fastest]
+        set corner [lindex [sweep::select_corners $corners [list $fastest]] 0]
+        lassign [sweep::interpolate [dict get $fit ys] [dict get $fit xs] [expr {log($target_mhz)}]] x outside
+        set current [expr {exp($x)}]
+        set code [expr {$current * $dac_full / [iref_ua [dict get $corner temp]] - $dac_base}]
+        set step [expr {100.0 * [dict get $fit alpha] / ($dac_base + $code)}]
+        set note [expr {$code < 0 || $code > $dac_codes ? ", outside the code range" : ""}]
+        lappend derived [list "Fastest corner (highest f at code 64)" $fastest]
+        lappend derived [list "Code for 20 MHz at $fastest" [format "%.1f (%.2f uA%s)" $code $current $note]]
+        lappend derived [list "DAC step alpha/(112 + c) at that code" [format "%.3f %% (limit %.0f %%)" $step $step_limit_pct]]
+    }
+
+    # Write the record
+    set text [join [list \
+        "# taphase frequency spread" \
+        "" \
+        "The ring frequency of the taphase core is measured against its bias current at every corner. The core runs alone with its real mid-supply reference, the bench electrodes and enable at 100 ns. Its nbias is fed from an ideal current into a diode-connected $diode_device, and sbias from a 10 uA PTAT current into a like diode. The same absolute currents are applied at every corner, and each run lasts 3 us. The frequency is the oscillator measurement's f_osc_mhz." \
+        "" \
+        "## Run" \
+        "" \
+        [record_run_table $command] \
+        "" \
+        "## Corners" \
+        "" \
+        [corner_table $corners] \
+        "" \
+        "## Frequency (MHz) against nbias current" \
+        "" \
+        $frequency_table \
+        "" \
+        "## Derived figures" \
+        "" \
+        "The DAC current at code c is iref(T) (112 + c) / 176, with iref(T) = 10 uA (T + 273.15) / 300.15. The frequency at a code is interpolated on ln f against ln I, and the end segments are extended where the code current lies outside the swept currents. Alpha is the least-squares slope of ln f against ln I." \
+        "" \
+        [sweep::table {Corner Alpha {f at code 0 (MHz)} {f at code 64 (MHz)} {f at code 127 (MHz)} {17 and 23 MHz reached}} $code_rows] \
+        "" \
+        [sweep::table {Figure Value} $derived] \
+        "" \
+        "## Failed runs" \
+        "" \
+        [failure_section $runs] \
+        ""] \n]
+    sweep::spit [file join $sweep::root runs spread.md] $text
+    sweep::write_csv [file join $sweep::root runs spread.csv] \
+        {corner process vdd_v temp_c current_ua f_osc_mhz sensor_peak_ua thd_dbc startup_us status reason} $csv
+
+    puts "spread: derived figures"
+    foreach row $code_rows {
+        puts "  [join $row {  }]"
+    }
+    foreach row $derived {
+        puts "  [lindex $row 0]: [lindex $row 1]"
+    }
+}
+
+# C1 sweep to the start/no-start point
+proc run_critical {options command} {
+    global critical_stop
+    set corners [sweep::select_corners [sweep::read_corners] [dict get $options -corners]]
+    set sides [expand_range [dict get $options -sides]]
+    set base [file join $sweep::root build sweep critical]
+    file delete -force $base
+    sweep::snapshot $base
+    set core [sweep::input spice/taphase_core.spice]
+
+    # Write the decks
+    set runs {}
+    foreach corner $corners {
+        foreach side $sides {
+            set name [dict get $corner name]_c1_$side
+            set folder [file join $base $name]
+            set top [file join $folder taphase_side.spice]
+            sweep::spit $top "[top_with_side $side]\n"
+            sweep::write_run $folder [top_deck "C1 side $side um at code 64" $corner $core $top 64 \
+                $critical_stop {v(xdut.a0) v(xdut.b0)} {v(xdut.a0) v(xdut.b0)} ring.dat]
+            lappend runs [dict create run $name folder $folder corner $corner side $side \
+                vdd [dict get $corner vdd]]
+        }
+    }
+
+    puts "critical: [llength $corners] corners, [llength $sides] sides"
+    set runs [simulate $runs [dict get $options -jobs] ring.dat]
+    set runs [measure_growth $runs]
+    write_critical $runs $corners $command
+    return [sim_failures $runs]
+}
+
+# Compare the a0 - b0 envelope late and early
+proc measure_growth {runs} {
+    global early_window late_window
+    set measured {}
+    foreach run $runs {
+        if {[dict get $run status] eq "ok"} {
+            try {
+                set data [meas::read_wrdata [file join [dict get $run folder] ring.dat]]
+                set times [meas::scale $data]
+                set difference {}
+                foreach a [meas::column $data v(xdut.a0)] b [meas::column $data v(xdut.b0)] {
+                    lappend difference [expr {$a - $b}]
+                }
+                set early [meas::window_stats $times $difference {*}$early_window]
+                set late [meas::window_stats $times $difference {*}$late_window]
+                set early_pp [expr {[dict get $early max] - [dict get $early min]}]
+                set late_pp [expr {[dict get $late max] - [dict get $late min]}]
+                if {$early_pp <= 0.0 || $late_pp <= 0.0} {
+                    error "flat a0 - b0 envelope"
+                }
+                dict set run early_mv [expr {$early_pp * 1e3}]
+                dict set run late_mv [expr {$late_pp * 1e3}]
+                dict set run growth [expr {log($late_pp / $early_pp)}]
+            } on error message {
+                dict set run status "not measured"
+                dict set run reason $message
+            }
+        }
+        lappend measured $run
+    }
+    return $measured
+}
+
+proc write_critical {runs corners command} {
+    global start_margin held_growth floor_mvpp
+    set caps [core_capacitance]
+    set rows {}
+    set csv {}
+    set derived {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set points {}
+        foreach run $runs {
+            if {[dict get [dict get $run corner] name] ne $name} {
+                continue
+            }
+            set side [dict get $run side]
+            set ratio [ratio_at_side $caps $side]
+            if {[dict get $run status] eq "ok"} {
+                set growth [dict get $run growth]
+                set starts [expr {$growth > $held_growth && [dict get $run late_mv] >= $floor_mvpp}]
+                set verdict [expr {$starts ? "starts" : "no start"}]
+                lappend points [list $side $growth $starts]
+                lappend rows [list $name $side [format %.4f $ratio] [format %.2f [dict get $run early_mv]] \
+                    [format %.2f [dict get $run late_mv]] [format %+.4f $growth] $verdict]
+                lappend csv [list $name $side $ratio [dict get $run early_mv] [dict get $run late_mv] $growth $verdict ""]
+            } else {
+                lappend rows [list $name $side [format %.4f $ratio] - - - [dict get $run status]]
+                lappend csv [list $name $side $ratio "" "" "" [dict get $run status] [dict get $run reason]]
+            }
+        }
+
+        # Interpolate the first start to no-start change
+        set points [lsort -real -index 0 $points]
+        set critical ""
+        set changes 0
+        for {set index 0} {$index < [llength $points] - 1} {incr index} {
+            lassign [lindex $points $index] side0 growth0 starts0
+            lassign [lindex $points $index+1] side1 growth1 starts1
+            if {$starts0 != $starts1} {
+                incr changes
+                if {$critical ne ""} {
+                    continue
+                }
+
+                # Take the midpoint where the floor, not the growth, decided the verdict
+                if {($growth0 - $held_growth) * ($growth1 - $held_growth) < 0} {
+                    set critical [expr {$side0 + ($side1 - $side0) * ($growth0 - $held_growth) / ($growth0 - $growth1)}]
+                } else {
+                    set critical [expr {0.5 * ($side0 + $side1)}]
+                }
+            }
+        }
+        if {$critical eq ""} {
+            lappend derived [list $name "Critical C1 side" "not bracketed by the sweep"]
+            continue
+        }
+        set ratio [ratio_at_side $caps $critical]
+        set target [expr {$start_margin * $ratio}]
+        lappend derived [list $name "Critical C1 side (um)" [format %.3f $critical]]
+        lappend derived [list $name "Critical C2/C1" [format %.4f $ratio]]
+        lappend derived [list $name "1.04 times critical C2/C1" [format %.4f $target]]
+        lappend derived [list $name "C1 side for 1.04 times critical (um)" [format %.3f [side_for_ratio $caps $target]]]
+        lappend derived [list $name "C2/C1 of the design (side [dict get $caps c1_side] um)" \
+            [format "%.4f (%.4f times critical)" [ratio_at_side $caps [dict get $caps c1_side]] \
+                [expr {[ratio_at_side $caps [dict get $caps c1_side]] / $ratio}]]]
+        if {$changes > 1} {
+            lappend derived [list $name "Start/no-start changes in the sweep" $changes]
+        }
+    }
+
+    lassign [dict get $caps law] area perimeter
+    set c2_side [dict get $caps c2_side]
+    set text [join [list \
+        "# taphase start-up margin" \
+        "" \
+        "The whole taphase macro runs on the bench fixture at code 64 with enable at 100 ns, while the side of the three C1 capacitors is swept. Each run lasts 5 us. The peak-to-peak of v(a0) - v(b0) is taken between 1.0 and 1.5 us and between 4.5 and 5.0 us, and the natural log of the late over the early envelope is the growth." \
+        "" \
+        "A ring that has reached its limit amplitude before 1 us neither grows nor decays, so its growth sits near zero on either side. A run is therefore taken to start when its late envelope is at least half the early one ([format %.3f $held_growth] in log) and at least [format %g $floor_mvpp] mVpp. A run that has decayed to the floor before 1 us reads a growth of noise, and it is taken as no start whatever its sign. The critical side is interpolated on the growth, at the half-envelope level, between the first pair of sides whose verdicts differ." \
+        "" \
+        "C2/C1 is computed from the kit's MIM law, C = W L [format %g $area] + (W + L) [format %g $perimeter] F, plus the wire loads of the core netlist ([format %g [expr {[dict get $caps wire_a] * 1e15}]] fF on each a node and [format %g [expr {[dict get $caps wire_b] * 1e15}]] fF on each b node). C2 is [join $c2_side { by }] um, so C2 is [format %.1f [expr {[dict get $caps c2] * 1e15}]] fF with its wire." \
+        "" \
+        "## Run" \
+        "" \
+        [record_run_table $command] \
+        "" \
+        "## Corners" \
+        "" \
+        [corner_table $corners] \
+        "" \
+        "## Growth against C1 side" \
+        "" \
+        [sweep::table {Corner {C1 side (um)} C2/C1 {Early a0-b0 (mVpp)} {Late a0-b0 (mVpp)} {ln growth} Verdict} $rows] \
+        "" \
+        "## Derived figures" \
+        "" \
+        [sweep::table {Corner Figure Value} $derived] \
+        "" \
+        "## Failed runs" \
+        "" \
+        [failure_section $runs] \
+        ""] \n]
+    sweep::spit [file join $sweep::root runs critical.md] $text
+    sweep::write_csv [file join $sweep::root runs critical.csv] \
+        {corner c1_side_um c2_over_c1 early_mvpp late_mvpp ln_growth verdict reason} $csv
+
+    puts "critical: derived figures"
+    foreach row $derived {
+        puts "  [join $row {: }]"
+    }
+}
+
+# THD, start-up and sensor peak at three codes for the core variants
+proc run_codes {options command} {
+    global codes_stop start_margin k0_ratio phase_limit_deg settle_margin_us
+    set corners [sweep::select_corners [sweep::read_corners] [dict get $options -corners]]
+    set codes [dict get $options -codes]
+    set base [file join $sweep::root build sweep codes]
+    file delete -force $base
+    sweep::snapshot $base
+    set top [sweep::input spice/taphase.spice]
+
+    # Build the core variants
+    set caps [core_capacitance]
+    set k0_side [format %.3f [side_for_ratio $caps [expr {$k0_ratio * $start_margin}]]]
+    set variants [list \
+        design "the design as it is" {} 0 "" $codes \
+        k0 "gain limiter removed, C1 side $k0_side um for C2/C1 = [format %.2f [expr {$k0_ratio * $start_margin}]]" {^xgl\d+$} 3 $k0_side $codes \
+        kick "clamps on a0 (to vkick) and b0 (to vmid) alone" {^xsw_(a1|a2|b1|b2)[np]$} 8 "" {64} \
+        a0_only "clamp on a0 (to vkick) alone" {^xsw_(b0|a1|a2|b1|b2)[np]$} 10 "" {64}]
+    set folder_variants [file join $base variants]
+    set runs {}
+    set descriptions {}
+    foreach {variant description pattern expected side variant_codes} $variants {
+        if {$variant eq "design"} {
+            set core [sweep::input spice/taphase_core.spice]
+        } else {
+            set core [file join $folder_variants taphase_core_$variant.spice]
+            sweep::spit $core "[core_variant $pattern $expected $side]\n"
+        }
+        lappend descriptions [list $variant $description]
+        foreach corner $corners {
+            foreach code $variant_codes {
+                set name [dict get $corner name]_${variant}_code$code
+                set folder [file join $base $name]
+                sweep::write_run $folder [top_deck "$variant at code $code" $corner $core $top $code $codes_stop \
+                    {en iout_p0 iout_p1 iout_p2 i(vsense0) i(vsense1) i(vsense2)} \
+                    {i(vsense0) i(vsense1) i(vsense2) v(en) v(iout_p0) v(iout_p1) v(iout_p2)} osc.dat]
+                lappend runs [dict create run $name folder $folder corner $corner variant $variant \
+                    code $code vdd [dict get $corner vdd]]
+            }
+        }
+    }
+
+    puts "codes: [llength $runs] runs"
+    set runs [measure_runs [simulate $runs [dict get $options -jobs] osc.dat]]
+
+    # Tabulate the figures
+    set figures {startup_us thd_dbc sensor_peak_ua f_osc_mhz phase_err_deg}
+    set rows {}
+    set csv {}
+    foreach run $runs {
+        set row [list [dict get $run corner name] [dict get $run variant] [dict get $run code]]
+        set line $row
+        foreach name $figures {
+            lappend row [status_cell $run $name %.3f]
+            lappend line [figure $run $name]
+        }
+        set remark [steady_remark $run]
+        lappend row $remark
+        lappend rows $row
+        lappend csv [list {*}$line [dict get $run status] [dict get $run reason] $remark]
+    }
+    set text [join [list \
+        "# taphase figures at three codes" \
+        "" \
+        "The whole taphase macro runs on the bench fixture for 4 us with enable at 100 ns, and the oscillator measurement is taken on the three sensor currents. Besides the design as it is, three copies of the core are run. The variants are:" \
+        "" \
+        [sweep::table {Variant Change} $descriptions] \
+        "" \
+        "## Run" \
+        "" \
+        [record_run_table $command] \
+        "" \
+        "## Corners" \
+        "" \
+        [corner_table $corners] \
+        "" \
+        "## Results" \
+        "" \
+        [sweep::table {Corner Variant Code {Start-up (us)} {THD (dBc)} {Sensor peak (uA)} {f (MHz)} {Phase error (deg)} Remark} $rows] \
+        "" \
+        "The oscillator measurement accepts any current with 12 crossings and a 1 uA peak. A run is remarked as not steady when its phase error exceeds [format %g $phase_limit_deg] degrees or its start-up is not over [format %g $settle_margin_us] us before the end of the record, because its figures then describe a dying or irregular ring." \
+        "" \
+        "## Failed runs" \
+        "" \
+        [failure_section $runs] \
+        ""] \n]
+    sweep::spit [file join $sweep::root runs codes.md] $text
+    sweep::write_csv [file join $sweep::root runs codes.csv] \
+        [list corner variant code {*}$figures status reason remark] $csv
+
+    puts "codes: results"
+    foreach row $rows {
+        puts "  [join $row {  }]"
+    }
+    return [sim_failures $runs]
+}
+
+# Parse the command line
+set command [lindex $argv 0]
+if {![dict exists $defaults $command]} {
+    puts stderr $usage
+    exit 2
+}
+set options [dict get $defaults $command]
+foreach {option value} [lrange $argv 1 end] {
+    if {![dict exists $options $option] || $value eq ""} {
+        puts stderr "sweep.tcl: bad option $option\n$usage"
+        exit 2
+    }
+    dict set options $option $value
+}
+if {![string is integer -strict [dict get $options -jobs]] || [dict get $options -jobs] < 1} {
+    puts stderr "sweep.tcl: -jobs takes a positive integer"
+    exit 2
+}
+
+# Run the sweep
+set started [clock seconds]
+if {[catch {run_$command $options "tclsh flow/sweep.tcl $argv"} failures]} {
+    puts stderr "sweep.tcl: $failures"
+    exit 1
+}
+puts "$command: [expr {[clock seconds] - $started}] s, records in runs/$command.md and runs/$command.csv"
+if {$failures > 0} {
+    puts stderr "$command: $failures runs could not be simulated"
+    exit 1
+}

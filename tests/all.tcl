@@ -1,0 +1,8 @@
+#!/usr/bin/env tclsh
+# Run every test file
+
+package require tcltest 2.5
+namespace import tcltest::*
+
+configure -testdir [file dirname [file normalize [info script]]] {*}$argv
+exit [runAllTests]

@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -10 80 -10 {}
+L 4 -80 90 80 90 {}
+L 4 -80 -10 -80 90 {}
+L 4 80 -10 80 90 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=vdda dir=inout}
+B 5 -102.5 27.5 -97.5 32.5 {name=vssa dir=inout}
+B 5 -102.5 47.5 -97.5 52.5 {name=iref dir=in}
+B 5 -102.5 67.5 -97.5 72.5 {name=code[6:0] dir=in}
+B 5 97.5 7.5 102.5 12.5 {name=nbias dir=out}
+B 5 97.5 27.5 102.5 32.5 {name=bias_comp dir=out}
+B 5 97.5 47.5 102.5 52.5 {name=sbias dir=out}
+L 4 -100 10 -80 10 {}
+T {vdda} -75 4 0 0 0.2 0.2 {}
+L 4 -100 30 -80 30 {}
+T {vssa} -75 24 0 0 0.2 0.2 {}
+L 4 -100 50 -80 50 {}
+T {iref} -75 44 0 0 0.2 0.2 {}
+L 4 -100 70 -80 70 {}
+T {code[6:0]} -75 64 0 0 0.2 0.2 {}
+L 4 80 10 100 10 {}
+T {nbias} 75 4 0 1 0.2 0.2 {}
+L 4 80 30 100 30 {}
+T {bias_comp} 75 24 0 1 0.2 0.2 {}
+L 4 80 50 100 50 {}
+T {sbias} 75 44 0 1 0.2 0.2 {}
+T {@symname} 0 -30 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 95 0 0 0.2 0.2 {hcenter=true}
