@@ -76,3 +76,105 @@ First review of the plan
      - moderate
      - One osc run was timed first, and the trim is one transient with code steps.
      - README, section Tests
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification found three more cases. Nothing was simulated in
+that review. Each case was then checked against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - The first calibration window opens before the ring runs. With f(64) = 21 MHz, a two-flop
+       synchroniser loses one of the 16 cycles, so 15 x 21 = 315 counts keep the MSB and the search
+       ends 5% off frequency without an error. Parts from about 20.2 to 21.3 MHz at code 64 fail,
+       and the five corners miss that band.
+     - serious
+     - After any change of en or code the logic must wait at least four clk_ref cycles before the
+       start sample (two for the synchroniser, two for start-up). The rule is listed with the
+       calibration logic in ``signoff/pending``.
+     - logic bench case with f(64) = 21 MHz (to come with the logic)
+   * - 12
+     - The sensor peak follows the tail current, so calibrating a slow corner to 20 MHz raises it by
+       1.33 or more (ss_hot 24 uA becomes 32 uA and the pin clips at 1.7 V), while every gated row is
+       taken at code 64.
+     - serious
+     - Each OTA has a second pair on a and b for the sensor outputs, with a tail from ``sbias``, which
+       the DAC makes from iref alone. The sensor peak no longer follows the code.
+     - osc at code 64; the worst over each corner's 20 MHz code is to come with the calibration
+       logic
+   * - 13
+     - With only a0 and b0 clamped while en is low, OTA0 sinks about 6 uA from a1, which only its
+       a-node load holds. a1 runs towards ground and the ring starts in its slow modes.
+     - serious
+     - All six ring nodes are clamped while en is low (a0 to vkick, the rest to vmid) with equal
+       transmission gates.
+     - ``make codes`` compares the six-node clamp with the a0/b0 clamp and the a0 clamp (runs/codes.md)
+
+Review of the sensor pair and the six-node kick
+-----------------------------------------------
+
+The two changes above were reviewed against the specification and the plan, with short simulations
+of the sensor path and the clamps at the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - At ss, 1.7 V, -20 C each clamp gate is about 100 kOhm at vmid and 231 kOhm at vkick. The OTAs
+       fight the clamps while en is low, so a0 - b0 is only 1.5 mV at release and start-up takes
+       3 us or more.
+     - serious
+     - Every tail (nbias and sbias) is pulled to ground while en is low, so the clamps only settle
+       the capacitors. Tails and clamps release together.
+     - osc ``startup_us`` at every corner
+   * - 15
+     - The sensor pair's own offset is not cancelled by any loop. Over 24 mismatch samples the pin DC
+       current has a sigma of 1.8 uA, which is 270 mV across the 150 kOhm leg.
+     - serious
+     - Still open. A slow DC servo per pin, with a stability row, is the planned fix. It is listed in
+       ``signoff/pending``.
+     - 30-sample osc run prints each pin's DC and swing
+   * - 16
+     - The sensor tail (9 units of W=1 L=1) and the 1:4 PMOS mirror mismatch by about 3% each, so the
+       worst amplitude error over 30 samples is near 6%.
+     - serious
+     - Still open: larger sensor tail and mirror devices, each contributor at 0.7% or less.
+     - 30-sample osc run ``amp_err_pct``
+   * - 17
+     - The PTAT sensor tail and the corner spread of a - b still move the sensor peak from about 16 to
+       34 uA over the corners.
+     - moderate
+     - Still open: measured at every corner (``sensor_peak_ua``); a flatter sensor tail is to follow.
+     - osc at every corner
+   * - 18
+     - While en is low the sensor outputs of stage 0 drive pin 0 to the rail.
+     - moderate
+     - Fixed with number 14: the sensor tail is off while en is low.
+     - osc ``startup_us``
+   * - 19
+     - The sensor pair adds about 21 fF to each a node, so a C1 sweep made before it was added is
+       wrong.
+     - minor
+     - The C1 sweep runs on the whole circuit with the sensor pair, the comparator inputs and the
+       wire loads in place.
+     - ``make critical`` (runs/critical.md)
+   * - 20
+     - The quoted gm did not give the quoted frequency, so a model fitted from it would be off.
+     - minor
+     - The ota bench defines gm as the o_next current per volt of a - b, and prints k from it.
+     - ota bench ``k``, ``lag_deg``

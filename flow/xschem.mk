@@ -6,6 +6,8 @@ XSCHEM_BUILD ?= build/xschem
 XSCHEM_PDK_RC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_RC := $(XSCHEM_BUILD)/xschemrc
 XSCHEM_TCL ?= set undo_type memory; set top_is_subckt 1
+TCLSH ?= tclsh
+XSCHEM_GEN := $(filter-out %/schgen.tcl,$(wildcard $(XSCHEM_DIR)/gen/*.tcl))
 
 # Netlist every schematic that has a symbol of the same name
 XSCHEM_SCH := $(wildcard $(XSCHEM_DIR)/*.sch)
@@ -13,9 +15,16 @@ XSCHEM_SYM := $(wildcard $(XSCHEM_DIR)/*.sym)
 XSCHEM_CELLS := $(notdir $(basename $(filter $(XSCHEM_SCH:.sch=.sym),$(XSCHEM_SYM))))
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=$(XSCHEM_BUILD)/%.spice)
 
-.PHONY: netlist
+.PHONY: netlist schematics
 netlist: $(XSCHEM_NETLISTS)
 	@echo "xschem: $(words $(XSCHEM_NETLISTS)) netlists in $(XSCHEM_BUILD)"
+
+# Rewrite the generated schematics and symbols from their scripts
+schematics:
+	@for script in $(XSCHEM_GEN); do \
+	  echo "xschem: running $$script"; \
+	  $(TCLSH) $$script $(XSCHEM_DIR) || exit $$?; \
+	done
 
 # Wrap the PDK rc file so that cells can instantiate each other's symbols
 $(XSCHEM_RC): $(XSCHEM_PDK_RC)

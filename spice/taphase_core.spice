@@ -1,7 +1,7 @@
 * taphase core: three-stage OTA-C ring
 
 .subckt taphase_core vdda vssa en nbias sbias vmid vkick a0 a1 a2 b0 b1 b2
-+ iout_p0 iout_p1 iout_p2 iout_n0 iout_n1 iout_n2 c1_side=16.0
++ iout_p0 iout_p1 iout_p2 iout_n0 iout_n1 iout_n2 c1_side=16.25
 
 * ring stages: o_next of each stage drives the next a node
 * Each stage leads the one before it by 120 degrees, so stage 2 carries phase 1.
@@ -14,7 +14,8 @@ xgl0 vdda vssa a0 vmid nbias taphase_gl
 xgl1 vdda vssa a1 vmid nbias taphase_gl
 xgl2 vdda vssa a2 vmid nbias taphase_gl
 
-* C1 side from the C1 sweep on the whole circuit, about 1.04 times the critical C2/C1 at tt
+* C1 side: 1.06 times the critical C2/C1 at tt from the C1 sweep on the whole circuit.
+* The slow corners run closer to critical, so 1.04 leaves them too little to start on.
 xc1_0 a0 vssa sky130_fd_pr__cap_mim_m3_1 W={c1_side} L={c1_side} MF=1
 xc1_1 a1 vssa sky130_fd_pr__cap_mim_m3_1 W={c1_side} L={c1_side} MF=1
 xc1_2 a2 vssa sky130_fd_pr__cap_mim_m3_1 W={c1_side} L={c1_side} MF=1

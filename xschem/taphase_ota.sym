@@ -1,0 +1,45 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -10 80 -10 {}
+L 4 -80 130 80 130 {}
+L 4 -80 -10 -80 130 {}
+L 4 80 -10 80 130 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=vdda dir=inout}
+B 5 -102.5 27.5 -97.5 32.5 {name=vssa dir=inout}
+B 5 -102.5 47.5 -97.5 52.5 {name=inp dir=in}
+B 5 -102.5 67.5 -97.5 72.5 {name=inn dir=in}
+B 5 -102.5 87.5 -97.5 92.5 {name=nbias dir=in}
+B 5 -102.5 107.5 -97.5 112.5 {name=sbias dir=in}
+B 5 97.5 7.5 102.5 12.5 {name=o_fb dir=out}
+B 5 97.5 27.5 102.5 32.5 {name=o_next dir=out}
+B 5 97.5 47.5 102.5 52.5 {name=o_sp dir=out}
+B 5 97.5 67.5 102.5 72.5 {name=o_sn dir=out}
+L 4 -100 10 -80 10 {}
+T {vdda} -75 4 0 0 0.2 0.2 {}
+L 4 -100 30 -80 30 {}
+T {vssa} -75 24 0 0 0.2 0.2 {}
+L 4 -100 50 -80 50 {}
+T {inp} -75 44 0 0 0.2 0.2 {}
+L 4 -100 70 -80 70 {}
+T {inn} -75 64 0 0 0.2 0.2 {}
+L 4 -100 90 -80 90 {}
+T {nbias} -75 84 0 0 0.2 0.2 {}
+L 4 -100 110 -80 110 {}
+T {sbias} -75 104 0 0 0.2 0.2 {}
+L 4 80 10 100 10 {}
+T {o_fb} 75 4 0 1 0.2 0.2 {}
+L 4 80 30 100 30 {}
+T {o_next} 75 24 0 1 0.2 0.2 {}
+L 4 80 50 100 50 {}
+T {o_sp} 75 44 0 1 0.2 0.2 {}
+L 4 80 70 100 70 {}
+T {o_sn} 75 64 0 1 0.2 0.2 {}
+T {@symname} 0 -30 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 135 0 0 0.2 0.2 {hcenter=true}

@@ -10,9 +10,10 @@ C2/C1 is computed from the kit's MIM law, C = W L 2e-15 + (W + L) 3.8e-16 F, plu
 
 | Item | Value |
 | --- | --- |
-| Command | `tclsh flow/sweep.tcl critical -jobs 6` |
-| Source | uncommitted (no commit yet, 10 paths untracked or changed) |
-| Date | 2026-12-24 02:52 |
+| Command | `tclsh flow/sweep.tcl critical -jobs 5 -sides 16.0:16.8:0.1` |
+| Source | uncommitted on 7008570 (8 files changed, 254 insertions(+), 149 deletions(-), 19 untracked) |
+| Netlists (md5) | spice/taphase.spice 29b97147, spice/taphase_core.spice 062bbb33, benches/fixture.spice 6a7aef56, build/xschem/taphase_ota.spice cf68ac19, build/xschem/taphase_gl.spice dfb44ce1, build/xschem/taphase_dac.spice 83f8e3a5, build/xschem/taphase_comp.spice b9c8674c, build/xschem/taphase_vmid.spice 8a2f9c45 |
+| Date | 2026-12-24 03:31 |
 
 ## Corners
 
@@ -24,29 +25,25 @@ C2/C1 is computed from the kit's MIM law, C = W L 2e-15 + (W + L) 3.8e-16 F, plu
 
 | Corner | C1 side (um) | C2/C1 | Early a0-b0 (mVpp) | Late a0-b0 (mVpp) | ln growth | Verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 15.6 | 3.2025 | 155.29 | 150.29 | -0.0327 | starts |
-| tt | 15.7 | 3.1634 | 132.78 | 128.95 | -0.0292 | starts |
-| tt | 15.8 | 3.1251 | 68.52 | 6.83 | -2.3063 | no start |
-| tt | 15.9 | 3.0875 | 26.68 | 2.07 | -2.5554 | no start |
-| tt | 16 | 3.0505 | 10.02 | 1.98 | -1.6223 | no start |
-| tt | 16.1 | 3.0142 | 4.54 | 1.72 | -0.9729 | no start |
-| tt | 16.2 | 2.9785 | 2.63 | 0.97 | -0.9944 | no start |
-| tt | 16.3 | 2.9434 | 1.94 | 0.37 | -1.6582 | no start |
-| tt | 16.4 | 2.9090 | 1.68 | 0.70 | -0.8764 | no start |
-| tt | 16.5 | 2.8752 | 2.22 | 0.66 | -1.2186 | no start |
-| tt | 16.6 | 2.8419 | 1.90 | 0.86 | -0.7915 | no start |
-| tt | 16.7 | 2.8092 | 1.77 | 0.97 | -0.6033 | no start |
-| tt | 16.8 | 2.7771 | 1.83 | 1.02 | -0.5881 | no start |
+| tt | 16 | 3.0505 | 192.83 | 192.73 | -0.0005 | starts |
+| tt | 16.1 | 3.0142 | 181.50 | 181.34 | -0.0009 | starts |
+| tt | 16.2 | 2.9785 | 169.67 | 169.39 | -0.0016 | starts |
+| tt | 16.3 | 2.9434 | 157.32 | 156.72 | -0.0038 | starts |
+| tt | 16.4 | 2.9090 | 144.05 | 143.04 | -0.0070 | starts |
+| tt | 16.5 | 2.8752 | 130.18 | 127.91 | -0.0175 | starts |
+| tt | 16.6 | 2.8419 | 115.28 | 110.37 | -0.0435 | starts |
+| tt | 16.7 | 2.8092 | 98.64 | 87.51 | -0.1197 | starts |
+| tt | 16.8 | 2.7771 | 79.50 | 23.17 | -1.2328 | no start |
 
 ## Derived figures
 
 | Corner | Figure | Value |
 | --- | --- | --- |
-| tt | Critical C1 side (um) | 15.729 |
-| tt | Critical C2/C1 | 3.1522 |
-| tt | 1.04 times critical C2/C1 | 3.2783 |
-| tt | C1 side for 1.04 times critical (um) | 15.411 |
-| tt | C2/C1 of the design (side 16.0 um) | 3.0505 (0.9677 times critical) |
+| tt | Critical C1 side (um) | 16.752 |
+| tt | Critical C2/C1 | 2.7926 |
+| tt | 1.04 times critical C2/C1 | 2.9043 |
+| tt | C1 side for 1.04 times critical (um) | 16.414 |
+| tt | C2/C1 of the design (side 16.0 um) | 3.0505 (1.0924 times critical) |
 
 ## Failed runs
 
