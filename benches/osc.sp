@@ -14,10 +14,16 @@ vcode1 code_drive1 0 0
 vcode0 code_drive0 0 0
 
 .control
-save en iout_p0 iout_p1 iout_p2 i(vsense0) i(vsense1) i(vsense2) i(vsupply)
+save en iout_p0 iout_p1 iout_p2 i(vsense0) i(vsense1) i(vsense2) i(vsupply) xdut.a0 xdut.b0
 tran 0.2n 4u
 let supply_ma = i(vsupply)*1e3
 meas tran supply_mean_ma avg supply_ma from=3u to=4u
+
+* The ring swing is measured whether or not the ring runs, so a stopped ring fails its row.
+let ring_difference = v(xdut.a0) - v(xdut.b0)
+meas tran ring_pp pp ring_difference from=3u to=4u
+let ring_swing_mv = 1e3*ring_pp
+print ring_swing_mv
 set wr_singlescale
 set wr_vecnames
 wrdata osc.dat i(vsense0) i(vsense1) i(vsense2) v(en) v(iout_p0) v(iout_p1) v(iout_p2)

@@ -14,14 +14,14 @@ vcode1 code_drive1 0 0
 vcode0 code_drive0 0 0
 
 .control
-save clk_osc vdd
+save clk_osc vdd en i(vsense0) i(vsense1) i(vsense2)
 set wr_singlescale
 set wr_vecnames
 
 * code 0
 tran 0.2n 3u
 let clk_fraction = v(clk_osc)/v(vdd)
-wrdata range_code0.dat clk_fraction
+wrdata range_code0.dat clk_fraction i(vsense0) i(vsense1) i(vsense2) v(en)
 
 * code 127, from a fresh start
 let vsup = v(vdd)[0]
@@ -34,6 +34,6 @@ alter vcode1 dc = $&vsup
 alter vcode0 dc = $&vsup
 tran 0.2n 3u
 let clk_fraction = v(clk_osc)/v(vdd)
-wrdata range_code127.dat clk_fraction
+wrdata range_code127.dat clk_fraction i(vsense0) i(vsense1) i(vsense2) v(en)
 .endc
 .end

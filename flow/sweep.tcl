@@ -26,8 +26,8 @@ set start_margin 1.04
 set held_growth [expr {log(0.5)}]
 set floor_mvpp 5.0
 set k0_ratio 2.0
-set dac_base 112
-set dac_full 176
+set dac_base 74
+set dac_full 112
 set dac_codes 127
 set spread_margin 1.353
 set range_low_mhz 17.0
@@ -36,7 +36,9 @@ set target_mhz 20.0
 set step_limit_pct 1.0
 set phase_limit_deg 30.0
 set settle_margin_us 1.0
-set diode_device {sky130_fd_pr__nfet_01v8 L=1 W=9 nf=9}
+# The DAC's output diodes are nine separate unit devices, so the bench diodes are too.
+set diode_device {sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1}
+set diode_units 9
 
 # Return the reference current in uA at a temperature
 proc iref_ua {temp} {
@@ -288,6 +290,16 @@ proc steady_remark {run} {
 }
 
 # Frequency against bias current at the corners
+# Write a diode of unit devices, as the DAC draws it
+proc unit_diodes {name net} {
+    global diode_device diode_units
+    set lines {}
+    for {set unit 0} {$unit < $diode_units} {incr unit} {
+        lappend lines "${name}_$unit $net $net vssa vssa $diode_device"
+    }
+    return [join $lines \n]
+}
+
 proc run_spread {options command} {
     global spread_stop diode_device enable_time
     set corners [sweep::read_corners]
@@ -302,10 +314,6 @@ proc run_spread {options command} {
     # Take the core's neighbours and the electrodes from the product files
     set top [sweep::pick [sweep::slurp spice/taphase.spice] {^(xcore|xvmid|cw_vmid|cw_nbias|cw_sbias)$}]
     set electrodes [sweep::pick [sweep::slurp benches/fixture.spice] {^(relectrode|celectrode|vsense)\w*$}]
-    set dac [sweep::slurp build/xschem/taphase_dac.spice]
-    if {[regexp -nocase -line {^XMNO\s.*$} $dac line] && ![regexp {L=1 W=9 nf=9} $line]} {
-        puts "note: the DAC's nbias diode differs from the bench diode ($diode_device): [string range $line 0 60]"
-    }
 
     # Write the decks
     set runs {}
@@ -321,9 +329,9 @@ proc run_spread {options command} {
                 "vsupply vdda 0 {vdd}" \
                 "vground vssa 0 0" \
                 "inbias vdda nbias ${current}u" \
-                "xnbias nbias nbias vssa vssa $diode_device" \
+                [unit_diodes xnbias nbias] \
                 "bsbias vdda sbias I = 10u*(temper+273.15)/300.15" \
-                "xsbias sbias sbias vssa vssa $diode_device" \
+                [unit_diodes xsbias sbias] \
                 "ven en 0 pwl(0 0 [expr {$enable_time * 1e9 - 0.5}]n 0 [expr {$enable_time * 1e9 + 0.5}]n {vdd})" \
                 $top \
                 $electrodes \
@@ -476,14 +484,14 @@ proc write_spread {runs corners currents command} {
         set note [expr {$code < 0 || $code > $dac_codes ? ", outside the code range" : ""}]
         lappend derived [list "Fastest corner (highest f at code 64)" $fastest]
         lappend derived [list "Code for 20 MHz at $fastest" [format "%.1f (%.2f uA%s)" $code $current $note]]
-        lappend derived [list "DAC step alpha/(112 + c) at that code" [format "%.3f %% (limit %.0f %%)" $step $step_limit_pct]]
+        lappend derived [list "DAC step alpha/($dac_base + c) at that code" [format "%.3f %% (limit %.0f %%)" $step $step_limit_pct]]
     }
 
     # Write the record
     set text [join [list \
         "# taphase frequency spread" \
         "" \
-        "The ring frequency of the taphase core is measured against its bias current at every corner. The core runs alone with its real mid-supply reference, the bench electrodes and enable at 100 ns. Its nbias is fed from an ideal current into a diode-connected $diode_device, and sbias from a 10 uA PTAT current into a like diode. The same absolute currents are applied at every corner, and each run lasts 3 us. The frequency is the oscillator measurement's f_osc_mhz." \
+        "The ring frequency of the taphase core is measured against its bias current at every corner. The core runs alone with its real mid-supply reference, the bench electrodes and enable at 100 ns. Its nbias is fed from an ideal current into $diode_units diode-connected units of $diode_device, as in the DAC, and sbias from a 10 uA PTAT current into a like diode. The same absolute currents are applied at every corner, and each run lasts 3 us. The frequency is the oscillator measurement's f_osc_mhz." \
         "" \
         "## Run" \
         "" \
@@ -499,7 +507,7 @@ proc write_spread {runs corners currents command} {
         "" \
         "## Derived figures" \
         "" \
-        "The DAC current at code c is iref(T) (112 + c) / 176, with iref(T) = 10 uA (T + 273.15) / 300.15. The frequency at a code is interpolated on ln f against ln I, and the end segments are extended where the code current lies outside the swept currents. Alpha is the least-squares slope of ln f against ln I." \
+        "The DAC current at code c is iref(T) ($dac_base + c) / $dac_full, with iref(T) = 10 uA (T + 273.15) / 300.15. The frequency at a code is interpolated on ln f against ln I, and the end segments are extended where the code current lies outside the swept currents. Alpha is the least-squares slope of ln f against ln I." \
         "" \
         [sweep::table {Corner Alpha {f at code 0 (MHz)} {f at code 64 (MHz)} {f at code 127 (MHz)} {17 and 23 MHz reached}} $code_rows] \
         "" \

@@ -10,6 +10,7 @@ set defaults {
     -pins {v(iout_p0) v(iout_p1) v(iout_p2)}
     -min-peak 1e-6
     -cycles 10
+    -suffix {}
 }
 set required {}
 set kinds {-en-high double -min-peak double -cycles count}
@@ -17,7 +18,7 @@ set kinds {-en-high double -min-peak double -cycles count}
 # Parse the command line
 if {[catch {meas::parse_arguments $argv $defaults $required $kinds} parsed]} {
     puts stderr "osc.tcl: $parsed"
-    puts stderr "usage: osc.tcl FILE ?-currents {I0 I1 I2}? ?-en COLUMN|TIME? ?-en-high V? ?-pins {P0 P1 P2}? ?-min-peak A? ?-cycles N?"
+    puts stderr "usage: osc.tcl FILE ?-currents {I0 I1 I2}? ?-en COLUMN|TIME? ?-en-high V? ?-pins {P0 P1 P2}? ?-min-peak A? ?-cycles N? ?-suffix TEXT?"
     exit 2
 }
 lassign $parsed file options
@@ -55,8 +56,13 @@ try {
         incr index
     }
 
-    # Print only once every figure is known
-    set text [meas::format_figures $figures]
+    # Name the figures of one run among several, then print only once every figure is known
+    set suffix [dict get $options -suffix]
+    set named {}
+    foreach {name value} $figures {
+        lappend named $name$suffix $value
+    }
+    set text [meas::format_figures $named]
 } on error message {
     puts stderr "osc.tcl: $message"
     exit 1

@@ -351,6 +351,13 @@ test osc-1.4 {amplitude error on the command line} -body {
     list [within [dict get $values amp_err_pct] 6.6116 0.01] [within [dict get $values sensor_peak_ua] 20.1667 0.01]
 } -result {ok ok}
 
+test osc-1.6 {suffix names the figures of one run among several} -body {
+    set run [run osc.tcl [file join $cases osc_unequal.txt] -en 100e-9 -pins {} -suffix _code0]
+    set values [figures [dict get $run stdout]]
+    list [dict get $run status] [dict size $values] [dict exists $values sensor_peak_ua] \
+        [within [dict get $values sensor_peak_ua_code0] 20.1667 0.01]
+} -result {0 6 0 ok}
+
 test osc-1.5 {undamaged short case passes} -body {
     dict get [run osc.tcl [file join $cases osc_short.txt]] status
 } -result 0

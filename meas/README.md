@@ -36,6 +36,7 @@ A peak is half the peak-to-peak value. Cycles are found from the rising crossing
 | `-pins` | `{v(iout_p0) v(iout_p1) v(iout_p2)}` | pin voltage columns, may be empty |
 | `-min-peak` | `1e-6` | smallest current peak in A that counts as oscillation |
 | `-cycles` | `10` | whole cycles analysed |
+| `-suffix` | empty | text appended to every figure name, to tell the runs of one bench apart |
 
 ## Clock frequency
 

@@ -6,9 +6,10 @@ The ring frequency of the taphase core is measured against its bias current at e
 
 | Item | Value |
 | --- | --- |
-| Command | `tclsh flow/sweep.tcl spread -jobs 6` |
-| Source | uncommitted (no commit yet, 10 paths untracked or changed) |
-| Date | 2026-12-24 02:53 |
+| Command | `tclsh flow/sweep.tcl spread -jobs 3` |
+| Source | uncommitted on 9a19fa6 (8 files changed, 93 insertions(+), 11 deletions(-), 11 untracked) |
+| Netlists (md5) | spice/taphase.spice 29b97147, spice/taphase_core.spice 83f61df1, benches/fixture.spice 6a7aef56, build/xschem/taphase_ota.spice c00b17ea, build/xschem/taphase_gl.spice dfb44ce1, build/xschem/taphase_dac.spice 83f8e3a5, build/xschem/taphase_comp.spice b9c8674c, build/xschem/taphase_vmid.spice 8a2f9c45 |
+| Date | 2026-12-24 04:03 |
 
 ## Corners
 
@@ -24,11 +25,11 @@ The ring frequency of the taphase core is measured against its bias current at e
 
 | Corner | 6 uA | 8 uA | 10 uA | 12 uA | 14 uA | 16 uA |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 12.237 | 15.743 | 19.053 | 22.200 | 25.204 | 28.085 |
-| ss_cold | 10.102 | 13.082 | 15.923 | 18.609 | 21.062 | 23.249 |
-| ss_hot | 8.662 | 11.225 | 13.681 | 16.038 | 18.299 | 20.434 |
-| ff_cold | no oscillation | no oscillation | no oscillation | no oscillation | no oscillation | no oscillation |
-| ff_hot | 14.012 | 18.075 | 21.904 | 25.527 | 28.970 | 32.258 |
+| tt | 10.858 | 13.989 | 16.968 | 19.817 | 22.551 | 25.181 |
+| ss_cold | 9.956 | 12.857 | 15.622 | 18.273 | 20.823 | 23.283 |
+| ss_hot | 8.329 | 10.797 | 13.166 | 15.448 | 17.651 | 19.783 |
+| ff_cold | 14.138 | 18.088 | 21.814 | 25.353 | 28.727 | 31.957 |
+| ff_hot | 11.478 | 14.762 | 17.884 | 20.869 | 23.733 | 26.490 |
 
 ## Derived figures
 
@@ -36,31 +37,24 @@ The DAC current at code c is iref(T) (112 + c) / 176, with iref(T) = 10 uA (T + 
 
 | Corner | Alpha | f at code 0 (MHz) | f at code 64 (MHz) | f at code 127 (MHz) | 17 and 23 MHz reached |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.847 | 12.88 (6.36 uA) | 19.05 (10.00 uA) | 24.58 (13.58 uA) | yes |
-| ss_cold | 0.854 | 9.14 (5.37 uA) extrapolated | 13.70 (8.43 uA) | 17.88 (11.45 uA) | no |
-| ss_hot | 0.876 | 10.71 (7.59 uA) | 15.96 (11.93 uA) | 20.65 (16.20 uA) extrapolated | no |
-| ff_cold | n/a | n/a | n/a | n/a | n/a |
-| ff_hot | 0.850 | 17.26 (7.59 uA) | 25.41 (11.93 uA) | 32.59 (16.20 uA) extrapolated | no |
+| tt | 0.858 | 11.44 (6.36 uA) | 16.97 (10.00 uA) | 21.98 (13.58 uA) | no |
+| ss_cold | 0.866 | 9.02 (5.37 uA) extrapolated | 13.46 (8.43 uA) | 17.56 (11.45 uA) | no |
+| ss_hot | 0.882 | 10.30 (7.59 uA) | 15.37 (11.93 uA) | 20.00 (16.20 uA) extrapolated | no |
+| ff_cold | 0.832 | 12.85 (5.37 uA) extrapolated | 18.91 (8.43 uA) | 24.40 (11.45 uA) | yes |
+| ff_hot | 0.853 | 14.10 (7.59 uA) | 20.77 (11.93 uA) | 26.77 (16.20 uA) extrapolated | yes |
 
 | Figure | Value |
 | --- | --- |
-| Spread S at 10 uA, largest over smallest f over tt, ss_cold, ss_hot, ff_hot only (ff_cold has no fit) | 1.6011 |
-| Smallest alpha over tt, ss_cold, ss_hot, ff_hot only (ff_cold has no fit) | 0.8470 |
-| Required current range (1.353 S)^(1/alpha_min) over tt, ss_cold, ss_hot, ff_hot only (ff_cold has no fit) | 2.4908 |
+| Spread S at 10 uA, largest over smallest f | 1.6568 |
+| Smallest alpha | 0.8316 |
+| Required current range (1.353 S)^(1/alpha_min) | 2.6397 |
 | DAC range, code 127 over code 0 | 2.1339 |
-| DAC range sufficient over tt, ss_cold, ss_hot, ff_hot only (ff_cold has no fit) | no |
-| 17 and 23 MHz reached at every corner | not known, a corner has no fit |
+| DAC range sufficient | no |
+| 17 and 23 MHz reached at every corner | no |
 | Fastest corner (highest f at code 64) | ff_hot |
-| Code for 20 MHz at ff_hot | 20.7 (9.00 uA) |
-| DAC step alpha/(112 + c) at that code | 0.641 % (limit 1 %) |
+| Code for 20 MHz at ff_hot | 56.3 (11.41 uA) |
+| DAC step alpha/(112 + c) at that code | 0.507 % (limit 1 %) |
 
 ## Failed runs
 
-| Run | Status | Reason |
-| --- | --- | --- |
-| ff_cold_i6 | no oscillation | i(vsense0): peak 8.872860431121962e-7 below 1e-6 (no oscillation) |
-| ff_cold_i8 | no oscillation | i(vsense0): peak 6.053202536963604e-7 below 1e-6 (no oscillation) |
-| ff_cold_i10 | no oscillation | i(vsense0): peak 4.7065331162199804e-7 below 1e-6 (no oscillation) |
-| ff_cold_i12 | no oscillation | i(vsense0): peak 3.960616046943764e-7 below 1e-6 (no oscillation) |
-| ff_cold_i14 | no oscillation | i(vsense0): peak 3.681162009056991e-7 below 1e-6 (no oscillation) |
-| ff_cold_i16 | no oscillation | i(vsense0): peak 3.6423355932043147e-7 below 1e-6 (no oscillation) |
+Every run was simulated and measured.
