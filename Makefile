@@ -6,24 +6,31 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 include flow/xschem.mk
 -include flow/sweep.mk
 
-.PHONY: all test meas-test signoff osc table clean
+.PHONY: all test meas-test schematics-current signoff osc table clean
 
 all: netlist
 
 # Run the measurement tests, then every sign-off configuration whole
-test: meas-test signoff
+test: meas-test schematics-current signoff
+
+# Check that the committed schematics are what their scripts write
+schematics-current: schematics
+	@git diff --quiet -- xschem || { echo "test: xschem/ differs from what xschem/gen writes"; git diff --stat -- xschem; exit 1; }
+	@echo "test: committed schematics match their scripts"
 
 meas-test:
 	@echo "test: tcltest cases of the measurement code"
 	tclsh tests/all.tcl
 
 signoff: netlist
-	@for config in $(CONFIGS); do \
+	@status=0; \
+	for config in $(CONFIGS); do \
 	  echo "test: signoff run $$config"; \
-	  signoff run $$config || exit $$?; \
-	done
-	@echo "test: open items in signoff/pending"
-	@cat signoff/pending
+	  signoff run $$config || status=$$?; \
+	done; \
+	echo "test: open items in signoff/pending"; \
+	grep -v '^\s*\(#\|$$\)' signoff/pending; \
+	exit $$status
 
 # Run the whole circuit at tt and plot the three sensor currents
 osc: netlist

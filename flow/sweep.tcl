@@ -351,7 +351,7 @@ proc run_spread {options command} {
 }
 
 proc write_spread {runs corners currents command} {
-    global dac_base dac_full dac_codes spread_margin range_low_mhz range_high_mhz target_mhz step_limit_pct diode_device
+    global dac_base dac_full dac_codes spread_margin range_low_mhz range_high_mhz target_mhz step_limit_pct diode_device diode_units
 
     # Tabulate frequency against current
     set rows {}

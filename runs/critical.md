@@ -10,10 +10,10 @@ C2/C1 is computed from the kit's MIM law, C = W L 2e-15 + (W + L) 3.8e-16 F, plu
 
 | Item | Value |
 | --- | --- |
-| Command | `tclsh flow/sweep.tcl critical -jobs 5 -sides 16.0:16.8:0.1` |
-| Source | uncommitted on 7008570 (8 files changed, 254 insertions(+), 149 deletions(-), 19 untracked) |
-| Netlists (md5) | spice/taphase.spice 29b97147, spice/taphase_core.spice 062bbb33, benches/fixture.spice 6a7aef56, build/xschem/taphase_ota.spice cf68ac19, build/xschem/taphase_gl.spice dfb44ce1, build/xschem/taphase_dac.spice 83f8e3a5, build/xschem/taphase_comp.spice b9c8674c, build/xschem/taphase_vmid.spice 8a2f9c45 |
-| Date | 2026-12-24 03:31 |
+| Command | `tclsh flow/sweep.tcl critical -jobs 8 -sides 16.0:16.8:0.1` |
+| Source | uncommitted on 2f79079 (7 files changed, 95 insertions(+), 84 deletions(-), 3 untracked) |
+| Netlists (md5) | spice/taphase.spice 29b97147, spice/taphase_core.spice 83f61df1, benches/fixture.spice 6a7aef56, build/xschem/taphase_ota.spice c00b17ea, build/xschem/taphase_gl.spice dfb44ce1, build/xschem/taphase_dac.spice 83f8e3a5, build/xschem/taphase_comp.spice b9c8674c, build/xschem/taphase_vmid.spice 8a2f9c45 |
+| Date | 2026-12-24 04:26 |
 
 ## Corners
 
@@ -25,25 +25,25 @@ C2/C1 is computed from the kit's MIM law, C = W L 2e-15 + (W + L) 3.8e-16 F, plu
 
 | Corner | C1 side (um) | C2/C1 | Early a0-b0 (mVpp) | Late a0-b0 (mVpp) | ln growth | Verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 16 | 3.0505 | 192.83 | 192.73 | -0.0005 | starts |
-| tt | 16.1 | 3.0142 | 181.50 | 181.34 | -0.0009 | starts |
-| tt | 16.2 | 2.9785 | 169.67 | 169.39 | -0.0016 | starts |
-| tt | 16.3 | 2.9434 | 157.32 | 156.72 | -0.0038 | starts |
-| tt | 16.4 | 2.9090 | 144.05 | 143.04 | -0.0070 | starts |
-| tt | 16.5 | 2.8752 | 130.18 | 127.91 | -0.0175 | starts |
-| tt | 16.6 | 2.8419 | 115.28 | 110.37 | -0.0435 | starts |
-| tt | 16.7 | 2.8092 | 98.64 | 87.51 | -0.1197 | starts |
-| tt | 16.8 | 2.7771 | 79.50 | 23.17 | -1.2328 | no start |
+| tt | 16 | 3.0505 | 193.87 | 193.54 | -0.0017 | starts |
+| tt | 16.1 | 3.0142 | 182.55 | 182.14 | -0.0022 | starts |
+| tt | 16.2 | 2.9785 | 170.72 | 170.19 | -0.0031 | starts |
+| tt | 16.3 | 2.9434 | 158.37 | 157.51 | -0.0054 | starts |
+| tt | 16.4 | 2.9090 | 145.22 | 143.85 | -0.0095 | starts |
+| tt | 16.5 | 2.8752 | 131.47 | 128.74 | -0.0210 | starts |
+| tt | 16.6 | 2.8419 | 116.53 | 111.26 | -0.0463 | starts |
+| tt | 16.7 | 2.8092 | 99.78 | 88.63 | -0.1185 | starts |
+| tt | 16.8 | 2.7771 | 80.64 | 26.42 | -1.1159 | no start |
 
 ## Derived figures
 
 | Corner | Figure | Value |
 | --- | --- | --- |
-| tt | Critical C1 side (um) | 16.752 |
-| tt | Critical C2/C1 | 2.7926 |
-| tt | 1.04 times critical C2/C1 | 2.9043 |
-| tt | C1 side for 1.04 times critical (um) | 16.414 |
-| tt | C2/C1 of the design (side 16.0 um) | 3.0505 (1.0924 times critical) |
+| tt | Critical C1 side (um) | 16.758 |
+| tt | Critical C2/C1 | 2.7906 |
+| tt | 1.04 times critical C2/C1 | 2.9022 |
+| tt | C1 side for 1.04 times critical (um) | 16.420 |
+| tt | C2/C1 of the design (side 16.25 um) | 2.9609 (1.0610 times critical) |
 
 ## Failed runs
 
