@@ -23,10 +23,12 @@ if {![string match "| Row |*" $table]} {
 }
 
 # Name the run that made it
-set commit [string trim [exec git rev-parse --short HEAD]]
-set dirty [expr {[string trim [exec git status --porcelain --untracked-files=no]] ne "" ? " (with uncommitted changes)" : ""}]
+# Take the commit of the checkout that the run was made in
+set run_tree [file dirname [file normalize $table_file]]
+set commit [string trim [exec git -C $run_tree rev-parse --short HEAD]]
+set dirty [expr {[string trim [exec git -C $run_tree status --porcelain --untracked-files=no]] ne "" ? " (with uncommitted changes)" : ""}]
 set stamp [clock format [file mtime $table_file] -format "%Y-%m-%d %H:%M" -gmt 1]
-set block "<!-- results begin: written by flow/results_table.tcl from $table_file -->\n"
+set block "<!-- results begin: written by flow/results_table.tcl from the spec/table.md of signoff run -->\n"
 append block "Figures of `signoff run signoff/taphase.toml` at commit $commit$dirty, $stamp UTC. "
 append block "Every figure comes from the schematic netlists (no layout is extracted yet).\n\n"
 append block $table "\n<!-- results end -->"
