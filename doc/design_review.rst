@@ -69,8 +69,11 @@ First review of the plan
    * - 9
      - A dead ring printed 0 MHz and passed the lowest-code row.
      - serious
-     - A bench whose ring does not oscillate prints no figure, so its row fails.
+     - A bench whose ring does not oscillate prints no frequency, amplitude or phase, so its rows fail.
+       The osc deck also prints the a0 - b0 swing, which is measured whether the ring runs or not, and
+       the project row ring_alive needs at least 20 mV of it.
      - ``tests/meas.test`` dead-waveform cases; the planted fault ``tests/faults/ring_swapped_outputs.patch``
+       fails ring_alive at every corner
    * - 10
      - CI time was unknown.
      - moderate

@@ -25,16 +25,18 @@ xc2_0 b0 vssa sky130_fd_pr__cap_mim_m3_1 W=28.4 L=28.4 MF=1
 xc2_1 b1 vssa sky130_fd_pr__cap_mim_m3_1 W=28.4 L=28.4 MF=1
 xc2_2 b2 vssa sky130_fd_pr__cap_mim_m3_1 W=28.4 L=28.4 MF=1
 
-* enable inverter: clamp is on while en is low
+* enable inverter, minimum size: it drives only the eight switch gates on enb
 xmen_p enb en vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmen_n enb en vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Every tail is switched off while en is low, so the OTAs do not fight the clamps (at ss_cold the
 * gates are near 100 kOhm) and the sensor pins rest at vmid. Tails and clamps release together.
+* W=1 L=0.15: it only has to hold a diode node at ground, and adds little to nbias and sbias.
 xsw_nbias nbias enb vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw_sbias sbias enb vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * kick: a0 to vmid + dk, the other five nodes to vmid, six equal gates
+* W=1 L=0.15 each: minimum gates keep the release injection small and equal on the six nodes
 xsw_a0n a0 enb vkick vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw_a0p a0 en vkick vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw_b0n b0 enb vmid vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

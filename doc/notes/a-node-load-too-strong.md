@@ -6,3 +6,5 @@ The ring, built at C2/C1 = 3.0, decayed after the kick.
 
 The tails were cut to one unit finger each, which gives k of about 0.17. The C1 sweep was then repeated
 on the transistor ring.
+
+The figures come from scratch ngspice runs of the schematic netlists at the corners named, which are not kept under runs/.

@@ -6,3 +6,5 @@ pfet_01v8 has a threshold of about 1.0 V here, so the PMOS headroom is smaller t
 
 The vcp diode was made long (W = 1 um, L = 5 um), which moves vcp to about 0.4 V and gives the mirror
 devices about 0.2 V.
+
+The figures come from scratch ngspice runs of the schematic netlists at the corners named, which are not kept under runs/.

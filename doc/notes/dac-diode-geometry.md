@@ -5,3 +5,5 @@ mirrored from a diode of 9 such fingers. The narrow-width threshold shift made t
 40% more current than planned, k rose to 0.21, and the whole circuit did not oscillate at code 64.
 
 The nbias diode is now 9 fingers of W = 1 um, L = 1 um, the same unit as every tail.
+
+The figures come from scratch ngspice runs of the schematic netlists at the corners named, which are not kept under runs/.

@@ -8,3 +8,5 @@ ff, 85 C, so the main tail and the a-node load tails no longer kept their 8:1 ra
 
 Every ratio in the cells is now built from separate unit instances with nf=1. k then moves from 0.167 to
 0.174 over the five corners (ota-style AC run at 100 kHz).
+
+The figures come from scratch ngspice runs of the schematic netlists at the corners named, which are not kept under runs/.

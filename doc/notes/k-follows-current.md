@@ -7,3 +7,5 @@ code then raises the critical ratio and can stop the ring.
 
 The doublet fingers were narrowed to 0.5 um, which brings the two current densities together. k now
 moves from 0.168 to 0.176 over the same range.
+
+The figures come from scratch ngspice runs of the schematic netlists at the corners named, which are not kept under runs/.

@@ -6,3 +6,5 @@ behind the one before, and a swapped order shows as an error of 120 degrees, as 
 
 In `taphase_core` the sensor outputs of stage 2 drive iout_p1 and iout_n1, and those of stage 1 drive
 iout_p2 and iout_n2.
+
+The figures come from scratch ngspice runs of the schematic netlists at the corners named, which are not kept under runs/.

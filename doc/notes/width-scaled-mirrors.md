@@ -6,3 +6,5 @@ the output gave 14.9 uA instead of 18.8 uA. The NMOS side erred the other way, s
 7 uA offset.
 
 Every ratio in the cells is now made with fingers of one width (nf), so the unit devices are equal.
+
+The figures come from scratch ngspice runs of the schematic netlists at the corners named, which are not kept under runs/.
