@@ -28,7 +28,7 @@ cspare b_spare 0 1p
 * Loop 1: the follower loop of one stage, broken at inn by a DC-closed, AC-open pair.
 xota_loop vdda 0 a_loop inn_loop nbias sbias b_loop next_loop sp_loop sn_loop taphase_ota
 xgl_loop vdda 0 a_loop vmid nbias taphase_gl
-xc1_loop a_loop 0 sky130_fd_pr__cap_mim_m3_1 W=16.0 L=16.0 MF=1
+xc1_loop a_loop 0 sky130_fd_pr__cap_mim_m3_1 W=16.25 L=16.25 MF=1
 xc2_loop b_loop 0 sky130_fd_pr__cap_mim_m3_1 W=28.4 L=28.4 MF=1
 lbreak b_loop inn_loop 1e3
 cinject inn_loop inject 1e3
@@ -43,7 +43,7 @@ vrep_sp2 rep_sp 0 0.9
 vrep_sn2 rep_sn 0 0.9
 * next stage's a node
 xgl_next vdda 0 next_loop vmid nbias taphase_gl
-xc1_next next_loop 0 sky130_fd_pr__cap_mim_m3_1 W=16.0 L=16.0 MF=1
+xc1_next next_loop 0 sky130_fd_pr__cap_mim_m3_1 W=16.25 L=16.25 MF=1
 
 * Stage 2: the stage driven at a, with its own follower closed, o_next into a virtual ground
 xota_lag vdda 0 a_lag b_lag nbias sbias b_lag next_lag sp_lag sn_lag taphase_ota

@@ -26,6 +26,16 @@ close $channel
 set t_end [lindex $last 0]
 set zoom_start [expr {$t_end - 150e-9}]
 
+# Plot the three current columns against time in the given unit
+proc plot_currents {data_file time_scale} {
+    set curves {}
+    foreach column {2 3 4} phase {0 1 2} {
+        set source [expr {$phase == 0 ? "'$data_file'" : "''"}]
+        lappend curves "$source every ::1 using (\$1*$time_scale):(\$$column*1e6) with lines title 'iout_p$phase'"
+    }
+    return "plot [join $curves {, }]"
+}
+
 # Write the gnuplot script beside the picture
 set script [file rootname $png_file].gp
 set out [open $script w]
@@ -37,15 +47,11 @@ puts $out "set termoption noenhanced"
 puts $out "set ylabel 'sensor current (uA)'"
 puts $out "set xlabel 'time (us)'"
 puts $out "set title 'taphase sensor currents, tt, code 64 (schematic)'"
-puts $out "plot '$data_file' every ::1 using (\$1*1e6):(\$2*1e6) with lines title 'iout_p0', \
-    '' every ::1 using (\$1*1e6):(\$3*1e6) with lines title 'iout_p1', \
-    '' every ::1 using (\$1*1e6):(\$4*1e6) with lines title 'iout_p2'"
+puts $out [plot_currents $data_file 1e6]
 puts $out "set xlabel 'time (ns)'"
 puts $out "set title 'last 150 ns'"
 puts $out "set xrange \[[expr {$zoom_start*1e9}]:[expr {$t_end*1e9}]\]"
-puts $out "plot '$data_file' every ::1 using (\$1*1e9):(\$2*1e6) with lines title 'iout_p0', \
-    '' every ::1 using (\$1*1e9):(\$3*1e6) with lines title 'iout_p1', \
-    '' every ::1 using (\$1*1e9):(\$4*1e6) with lines title 'iout_p2'"
+puts $out [plot_currents $data_file 1e9]
 puts $out "unset multiplot"
 close $out
 
