@@ -43,6 +43,9 @@ while phase < 4
   end
   if phase = 2
     let test = code + 1
+    if code = 127
+      let test = 126
+    end
   end
   if phase = 3
     let test = code - 1
@@ -117,8 +120,11 @@ if dead = 0
   if code = 0
     let down = 1
   end
+  if code = 127
+    let up = 126
+  end
   if abs(freq_at[$&up] - target) < abs(freq_at[$&code] - target)
-    let chosen = code + 1
+    let chosen = up
   end
   let f_chosen = freq_at[$&chosen]
   let tran_err_pct = 100*abs(f_chosen - target)/target

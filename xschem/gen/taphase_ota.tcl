@@ -49,58 +49,46 @@ schgen::mos n M15 [expr {$x + 450}] $y e2 inn stail vssa 20 0.5 "same as M14"
 schgen::mos n M16\[7:0\] [expr {$x + 225}] [expr {$y + 250}] stail sbias vssa vssa 1 1 \
     "8 of the 9 sbias units: about 20 uA peak"
 
-# sensor PMOS mirrors, each device over its cascode
-set y 700
-set column 0
-foreach {mirror cascode h gate drain units} {
-    M17 M18 h1 e1 e1 1  M19 M20 h2 e2 e2 1
-    M21 M22 h3 e1 o_sp 4  M23 M24 h4 e2 o_sn 4
-    M25 M26 h5 e1 f1 1  M27 M28 h6 e2 f2 1
-} {
-    if {$units > 1} {
-        set mirror "$mirror\[[expr {$units - 1}]:0\]"
-        set cascode "$cascode\[[expr {$units - 1}]:0\]"
-        set mirror_note "W=4 L=1 units, gain 4 by four units"
-        set cascode_note "4 units, same as M18"
-    } elseif {$column == 0} {
-        set mirror_note "W=4 L=1 unit: sensor diode"
-        set cascode_note "L=0.5: wide-swing cascode"
-    } elseif {$column == 1} {
-        set mirror_note "same as M17"
-        set cascode_note "same as M18"
-    } else {
-        set mirror_note "W=4 L=1 unit, gain 1 into the NMOS mirror"
-        set cascode_note "same as M18"
+# A row of cascoded mirror devices: each entry names the mirror, its cascode, the node between them,
+# the mirror gate, the cascode drain, the number of units, and the two size notes. PMOS mirrors sit
+# over their cascodes, NMOS mirrors under them. Mirror L=1, cascode L=0.5, width w per unit.
+proc cascoded_row {type x y w entries} {
+    set rail [expr {$type eq "p" ? "vdda" : "vssa"}]
+    set vc [expr {$type eq "p" ? "vcp" : "vcn"}]
+    set column 0
+    foreach {mirror cascode mid gate drain units mnote cnote} $entries {
+        if {$units > 1} {
+            set mirror "$mirror\[[expr {$units - 1}]:0\]"
+            set cascode "$cascode\[[expr {$units - 1}]:0\]"
+        }
+        set cx [expr {$x + 450 * $column}]
+        if {$type eq "p"} {
+            schgen::mos p $mirror $cx $y $mid $gate $rail $rail $w 1 $mnote
+            schgen::mos p $cascode $cx [expr {$y + 250}] $drain $vc $mid $rail $w 0.5 $cnote
+        } else {
+            schgen::mos n $cascode $cx $y $drain $vc $mid $rail $w 0.5 $cnote
+            schgen::mos n $mirror $cx [expr {$y + 250}] $mid $gate $rail $rail $w 1 $mnote
+        }
+        incr column
     }
-    set cx [expr {$x + 450 * $column}]
-    schgen::mos p $mirror $cx $y $h $gate vdda vdda 4 1 $mirror_note
-    schgen::mos p $cascode $cx [expr {$y + 250}] $drain vcp $h vdda 4 0.5 $cascode_note
-    incr column
 }
 
-# sensor NMOS mirrors, each device under its cascode
-set y 1450
-set column 0
-foreach {mirror cascode g gate drain units} {
-    M29 M30 g1 f1 f1 1  M31 M32 g2 f2 f2 1
-    M33 M34 g3 f1 o_sn 4  M35 M36 g4 f2 o_sp 4
-} {
-    if {$units > 1} {
-        set mirror "$mirror\[[expr {$units - 1}]:0\]"
-        set cascode "$cascode\[[expr {$units - 1}]:0\]"
-        set mirror_note "W=2 L=1 units, gain 4 by four units"
-        set cascode_note "4 units, same as M30"
-    } elseif {$column == 0} {
-        set mirror_note "W=2 L=1 unit: diode of the f copy"
-        set cascode_note "L=0.5: wide-swing cascode"
-    } else {
-        set mirror_note "same as M29"
-        set cascode_note "same as M30"
-    }
-    set cx [expr {$x + 450 * $column}]
-    schgen::mos n $cascode $cx $y $drain vcn $g vssa 2 0.5 $cascode_note
-    schgen::mos n $mirror $cx [expr {$y + 250}] $g $gate vssa vssa 2 1 $mirror_note
-    incr column
+# sensor PMOS mirrors
+cascoded_row p $x 700 4 {
+    M17 M18 h1 e1 e1   1 "W=4 L=1 unit: sensor diode"             "L=0.5: wide-swing cascode"
+    M19 M20 h2 e2 e2   1 "same as M17"                            "same as M18"
+    M21 M22 h3 e1 o_sp 4 "W=4 L=1 units, gain 4 by four units"    "4 units, same as M18"
+    M23 M24 h4 e2 o_sn 4 "W=4 L=1 units, gain 4 by four units"    "4 units, same as M18"
+    M25 M26 h5 e1 f1   1 "W=4 L=1 unit, gain 1 into the NMOS mirror" "same as M18"
+    M27 M28 h6 e2 f2   1 "W=4 L=1 unit, gain 1 into the NMOS mirror" "same as M18"
+}
+
+# sensor NMOS mirrors
+cascoded_row n $x 1450 2 {
+    M29 M30 g1 f1 f1   1 "W=2 L=1 unit: diode of the f copy"      "L=0.5: wide-swing cascode"
+    M31 M32 g2 f2 f2   1 "same as M29"                            "same as M30"
+    M33 M34 g3 f1 o_sn 4 "W=2 L=1 units, gain 4 by four units"    "4 units, same as M30"
+    M35 M36 g4 f2 o_sp 4 "W=2 L=1 units, gain 4 by four units"    "4 units, same as M30"
 }
 
 # cascode bias
