@@ -150,6 +150,6 @@ stage and must fail a row at every corner.
 `.ci/run` installs what it needs, runs `make test` with an empty HOME and prints `signoff/pending`.
 `make test` runs the 64 tcltest cases, checks that the committed schematics are what their scripts
 write, netlists the cells and runs `signoff run signoff/taphase.toml` whole: the five corners, 30
-mismatch samples of osc, and the planted fault. On 8 cores it took 20 minutes (one osc run at tt takes
-about 3.5 minutes of one core). CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`; `SIGNOFF OPEN` passes
+mismatch samples of osc, and the planted fault. In the clean-clone `.ci/run` of commit 2687f28 it took
+1404 s (23 minutes) on 8 cores; one osc run at tt takes about 3.5 minutes of one core. CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`; `SIGNOFF OPEN` passes
 and means that every failing item is listed in `signoff/pending`.
