@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include flow/xschem.mk
--include flow/sweep.mk
+include sweeps/sweep.mk
 
 .PHONY: all test meas-test schematics-current signoff osc table clean
 
@@ -32,10 +32,23 @@ signoff: netlist
 	grep -v '^\s*\(#\|$$\)' signoff/pending; \
 	exit $$status
 
-# Run the whole circuit at tt and plot the three sensor currents
+# Run the whole circuit at tt and plot the three sensor currents. A missed row is listed and the
+# plot is still drawn, but a run that leaves no table or waveform fails.
+OSC_SPEC := build/signoff/taphase.sim.osc/spec
 osc: netlist
-	signoff sim signoff/taphase.toml osc --corner tt --samples 0
-	tclsh flow/plot_osc.tcl build/signoff/taphase.sim.osc/spec/osc/tt/osc.dat doc/osc_tt.png
+	@command -v gnuplot >/dev/null || { \
+	  echo "osc: installing gnuplot-nox"; \
+	  apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
+	@status=0; \
+	signoff sim signoff/taphase.toml osc --corner tt --samples 0 || status=$$?; \
+	test $$status -le 1 -a -s $(OSC_SPEC)/table.md -a -s $(OSC_SPEC)/osc/tt/osc.dat || { \
+	  echo "osc: signoff sim exit $$status, no table or waveform"; exit 1; }; \
+	awk -F' *[|] *' 'FNR > 2 && $$9 !~ /^met/ { print "osc: tt: " $$2 ": " $$4 " " $$5 " against " $$3 ", " $$9 }' \
+	  $(OSC_SPEC)/table.md > $(OSC_SPEC)/missed.txt; \
+	if [ -s $(OSC_SPEC)/missed.txt ]; then cat $(OSC_SPEC)/missed.txt; \
+	elif [ $$status -ne 0 ]; then echo "osc: signoff sim exit $$status with every row met"; exit 1; \
+	else echo "osc: every row met at tt"; fi; \
+	tclsh flow/plot_osc.tcl $(OSC_SPEC)/osc/tt/osc.dat doc/osc_tt.png
 
 # Rebuild the README results table from the last sign-off run
 table:

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of taphase was reviewed before design work, and again when the sensor outputs and the kick
-were changed. Each review worked concrete cases through the plan and reported only faults that it could
+The plan of taphase was reviewed before design work, again when the sensor outputs and the kick
+were changed, and again when the second version of the plan added the amplitude and offset loops. Each review worked concrete cases through the plan and reported only faults that it could
 show. The tables keep each failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A run named as "to come" does not exist yet; its part is listed in
 ``signoff/pending``.
@@ -181,3 +181,75 @@ of the sensor path and the clamps at the corners.
      - minor
      - The ota bench defines gm as the o_next current per volt of a - b, and prints k from it.
      - ota bench ``k``, ``lag_deg``
+
+Review of the loops
+-------------------
+
+The first whole circuit showed that the excess over the critical ratio moves with the corners and
+with mismatch (taphase: architecture, section 8). OTA limiting left the sensor peak between 14 and
+27 uA over the corners and THD at -24.4 dBc at ff_hot, and under mismatch 7 of 30 rings stopped while
+the rest clipped at the pins. The second version of the plan holds the amplitude and the DC points
+by loops (taphase: architecture, section 2). It was reviewed against the specification and the first
+version's netlists by hand calculation, without simulation. No limit was eased. The tests below come
+with the loops, so each is still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 21
+     - A servo on the sensor pin sees a capacitor. Without the pin legs the pin is 1.05 pF at low
+       frequency, so an integrator driving a trim current gives a loop of K/(s^2 C). At a unity gain
+       of f0/50 with a 2 MHz ripple filter the phase margin is about -6 degrees. At the rising edge
+       of en, 1.8 uA (1 sigma) of pin offset moves the pin by 0.1 V in 60 ns, and the worst pins clip
+       for 2 to 3 us.
+     - serious
+     - The 150 kOhm legs from each pin to vmid are kept, so the pin is resistive at DC. The DC is
+       removed before the gain of 4 by a servo (taphase_servo) on each sensor pair's unit replica,
+       a resistive node with one integrator. A like servo holds each a node. The pin then keeps only
+       the mismatch of its own copies.
+     - servo bench (phase margin at least 60 degrees, unity gain at most f0/50); osc over 30 samples
+       (pin DC within vmid +-60 mV, a-node DC within +-20 mV); kick_pins row
+   * - 22
+     - One amplitude loop shared by the three stages sets only the product of the stage gains. The
+       o_next mirror ratios spread by 4.5% (sigma) in each stage, so each sensor current deviates
+       from the mean by (d(i-1) - d(i+1))/3, which is 2.1% sigma. The worst of 30 samples is about 6%
+       against the 5% limit.
+     - serious
+     - Each stage has its own loop (taphase_aux with taphase_agc), and each aux is driven by the
+       detector of the node that it feeds.
+     - amp_mismatch and phase_mismatch over 30 samples
+   * - 23
+     - An integrating amplitude controller closes a loop with two integrators, because the envelope
+       already integrates the gain error. With compression (about 0.03 w0) as the only restoring
+       term, the phase margin reaches 60 degrees only below 0.35 MHz. Started from zero aux current,
+       the ring overshoots to about 3 times the sensor target and settles in about 2.5 us against
+       1.5 us. An AC loop gain taken at the DC operating point is zero, so it cannot show the fault.
+     - serious
+     - The controller is proportional-integral, and its control voltage is preset while en is low.
+       The loop is checked in transient by a step of the reference.
+     - agc bench (overshoot at most 20% and settling within 1 us after a +-10% reference step);
+       startup row at every corner
+   * - 24
+     - A fixed aux current ignores the code. At ff_hot the first SAR trial (code 32) cuts the DAC
+       current to 0.80, so Gaux/Gm rises from 0.33 to 0.41 and the loop gain falls to 0.88. a0 - b0
+       decays to about 2 mV within the bench's settling time, the cal bench finds no clock and its
+       rows fail.
+     - serious
+     - Each aux tail is a fraction of an nbias copy, steered by the loop's control voltage, so
+       Gaux/Gm holds over the code. The cal bench settles each code for four clk_ref cycles, as long
+       as the logic waits.
+     - cal bench at every corner, with the least a0 - b0 over the SAR's code steps
+   * - 25
+     - The comparator sees the amplitude that the loops hold. At 0.7 n UT, a0 - b0 is 20 mV peak at
+       -20 C, while the offsets of the o_fb copy (3.8 mV), the main pair and the comparator pair add
+       to about 7 mV sigma. Parts beyond 2.8 sigma give no edges when cold, and the calibration ends
+       in err.
+     - moderate
+     - The comparator squares a signal whose DC is removed.
+     - osc over 30 samples (clk_osc frequency equal to that of the sensor currents within 0.5%)

@@ -1,19 +1,19 @@
 # taphase sweep support
 
 package require Tcl 8.6
+package require json
 
 namespace eval sweep {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable limits signoff/taphase.limits.toml
+    variable config signoff/taphase.toml
     variable leaf_cells {taphase_ota taphase_gl taphase_dac taphase_comp taphase_vmid}
-    variable spiceinit {
-        set num_threads=1
-        set ng_nomodcheck
-        set norefvalue
-        set numdgt=10
-        set ngbehavior=hsa
-    }
+    variable spiceinit {set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa}
     variable run_timeout 3600
+    variable inputs {}
 }
 
 # Copy the input netlists once, so every run of a sweep reads the same versions
@@ -38,11 +38,11 @@ proc sweep::snapshot {folder} {
     }
 }
 
-# Return the path of an input, from the snapshot once it is taken
+# Return the path of a file, from the snapshot once it is taken
 proc sweep::input {file} {
     variable root
     variable inputs
-    if {[info exists inputs] && [dict exists $inputs $file]} {
+    if {[dict exists $inputs $file]} {
         return [lindex [dict get $inputs $file] 0]
     }
     return [file join $root $file]
@@ -59,7 +59,6 @@ proc sweep::input_digests {} {
 
 # Read and write whole files
 proc sweep::slurp {path} {
-    variable root
     set full [input $path]
     if {![file isfile $full]} {
         error "$path: no such file"
@@ -91,134 +90,82 @@ proc sweep::statements {text} {
 }
 
 proc sweep::join_statements {statements} {
-    set lines {}
-    foreach statement $statements {
-        lappend lines {*}$statement
-    }
-    return [join $lines \n]
+    return [join [concat {*}$statements] \n]
 }
 
-# Return the statements whose first word matches a pattern
-proc sweep::pick {text pattern} {
-    set picked {}
-    foreach statement [statements $text] {
-        set name [lindex [regexp -inline {\S+} [lindex $statement 0]] 0]
-        if {[regexp -nocase $pattern $name]} {
-            lappend picked $statement
-        }
-    }
-    if {[llength $picked] == 0} {
-        error "no statement matches $pattern"
-    }
-    return [join_statements $picked]
+proc sweep::first_word {statement} {
+    return [lindex [regexp -inline {\S+} [lindex $statement 0]] 0]
 }
 
-# Drop the statements whose first word matches a pattern
-proc sweep::drop {text pattern} {
+# Keep or drop the statements whose first word matches a pattern, with the match count
+proc sweep::filter {text pattern keep} {
     set kept {}
-    set dropped 0
+    set matched 0
     foreach statement [statements $text] {
-        set name [lindex [regexp -inline {\S+} [lindex $statement 0]] 0]
-        if {[regexp -nocase $pattern $name]} {
-            incr dropped
-        } else {
+        set match [regexp -nocase $pattern [first_word $statement]]
+        incr matched $match
+        if {$match == $keep} {
             lappend kept $statement
         }
     }
-    if {$dropped == 0} {
+    if {$matched == 0} {
         error "no statement matches $pattern"
     }
-    return [list [join_statements $kept] $dropped]
+    return [list [join_statements $kept] $matched]
 }
 
-# Parse a TOML scalar or inline table
-proc sweep::toml_value {text} {
-    set text [string trim $text]
-    if {[regexp {^"(.*)"$} $text -> inner]} {
-        return $inner
-    }
-    if {[regexp {^\{(.*)\}$} $text -> inner]} {
-        set table [dict create]
-        foreach pair [split $inner ,] {
-            if {![regexp {^\s*(\w+)\s*=\s*(.+?)\s*$} $pair -> key value]} {
-                error "cannot read inline table entry \"$pair\""
-            }
-            dict set table $key [toml_value $value]
-        }
-        return $table
-    }
-    if {![string is double -strict $text]} {
-        error "cannot read TOML value \"$text\""
-    }
-    return $text
+proc sweep::pick {text pattern} {
+    return [lindex [filter $text $pattern 1] 0]
 }
 
-# Read the [[corner]] blocks of the limits file
-proc sweep::read_corners {} {
-    variable limits
-    set corners {}
-    set current {}
-    set inside 0
-    foreach line [split [slurp $limits] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string match #* $line]} {
-            continue
-        }
-        if {[regexp {^\[} $line]} {
-            if {$inside} {
-                lappend corners $current
-            }
-            set inside [expr {$line eq {[[corner]]}}]
-            set current [dict create]
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
-            error "$limits: cannot read \"$line\""
-        }
-        regsub {\s+#.*$} $value {} value
-        dict set current $key [toml_value $value]
-    }
-    if {$inside} {
-        lappend corners $current
-    }
-
-    # Check the keys
-    set known {name process vdd temp res cap params}
-    foreach corner $corners {
-        foreach key {name process vdd temp} {
-            if {![dict exists $corner $key]} {
-                error "$limits: a corner has no $key"
-            }
-        }
-        foreach key [dict keys $corner] {
-            if {$key ni $known} {
-                error "$limits: corner [dict get $corner name] has unknown key $key"
-            }
-        }
-    }
-    if {[llength $corners] == 0} {
-        error "$limits: no corners"
-    }
-    return $corners
+# Read one TOML file into a dict (python3 has the TOML reader)
+proc sweep::toml {path} {
+    variable root
+    set reader {import json, sys, tomllib; print(json.dumps(tomllib.load(open(sys.argv[1], "rb"))))}
+    return [json::json2dict [exec python3 -c $reader [file join $root $path]]]
 }
 
-# Select corners by name, in the order asked
-proc sweep::select_corners {corners names} {
+# Read a configuration with its includes, as lists of corners, rows and benches
+proc sweep::configuration {path} {
+    set tables [toml $path]
+    set merged [dict create corner {} spec {} bench {}]
+    if {[dict exists $tables include]} {
+        foreach file [dict get $tables include] {
+            dict for {key items} [configuration $file] {
+                dict lappend merged $key {*}$items
+            }
+        }
+    }
+    foreach key {corner spec bench} {
+        if {[dict exists $tables $key]} {
+            dict lappend merged $key {*}[dict get $tables $key]
+        }
+    }
+    return $merged
+}
+
+# Return the corners of a configuration, every one or those named, in the order asked
+proc sweep::corners {{names {}} {path ""}} {
+    variable config
+    if {$path eq ""} {
+        set path $config
+    }
+    set all [dict get [configuration $path] corner]
+    if {[llength $all] == 0} {
+        error "$path: no corners"
+    }
+    if {[llength $names] == 0} {
+        return $all
+    }
+    foreach corner $all {
+        set by_name([dict get $corner name]) $corner
+    }
     set selected {}
     foreach name $names {
-        set found 0
-        foreach corner $corners {
-            if {[dict get $corner name] eq $name} {
-                lappend selected $corner
-                set found 1
-            }
+        if {![info exists by_name($name)]} {
+            error "no corner $name in $path"
         }
-        if {!$found} {
-            error "no corner $name in the limits file"
-        }
+        lappend selected $by_name($name)
     }
     return $selected
 }
@@ -239,10 +186,7 @@ proc sweep::corner_header {corner} {
     }
     set kit [file join $env(PDK_ROOT) sky130A libs.tech combined]
     set process [dict get $corner process]
-    set res nom
-    set cap nom
-    set rescap typical
-    set capcorner typical
+    lassign {nom typical nom typical} res rescap cap capcorner
     if {[dict exists $corner res]} {
         set res [dict get $corner res]
         set rescap $res
@@ -252,7 +196,10 @@ proc sweep::corner_header {corner} {
         set capcorner $cap
     }
 
-    set files [list \
+    set lines [list "* corner [corner_label $corner]" \
+        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" \
+        ".param corner_factor=1" ".param process_mc_factor=1" ".param mismatch_factor=1"]
+    foreach file [list \
         continuous/parameters_fet_$process.spice \
         continuous/parameters_res_$res.spice \
         continuous/parameters_cap_$cap.spice \
@@ -265,16 +212,7 @@ proc sweep::corner_header {corner} {
         corners/$process.spice \
         corners/$process/specialized_cells.spice \
         rescap/res_${rescap}__cap_${capcorner}.spice \
-        rescap/res_${rescap}__cap_${capcorner}__lin.spice]
-
-    set lines [list "* corner [corner_label $corner]"]
-    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {
-        lappend lines ".param $name=0"
-    }
-    foreach name {corner_factor process_mc_factor mismatch_factor} {
-        lappend lines ".param $name=1"
-    }
-    foreach file $files {
+        rescap/res_${rescap}__cap_${capcorner}__lin.spice] {
         set path [file join $kit $file]
         if {![file isfile $path]} {
             error "$path: no such model file"
@@ -290,19 +228,17 @@ proc sweep::corner_header {corner} {
     return [join $lines \n]
 }
 
-# Return the kit standard-cell netlist
+# Return the include lines of the kit standard cells and of leaf netlists
 proc sweep::cell_library {} {
     global env
     set path [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     if {![file isfile $path]} {
         error "$path: no such file"
     }
-    return $path
+    return ".include $path"
 }
 
-# Return the include lines of the leaf netlists
 proc sweep::leaf_includes {cells} {
-    variable root
     set lines {}
     foreach cell $cells {
         set path [input build/xschem/$cell.spice]
@@ -317,12 +253,7 @@ proc sweep::leaf_includes {cells} {
 # Write one run folder
 proc sweep::write_run {folder deck} {
     variable spiceinit
-    file mkdir $folder
-    set init {}
-    foreach line [split [string trim $spiceinit] \n] {
-        lappend init [string trim $line]
-    }
-    spit [file join $folder .spiceinit] "[join $init \n]\n"
+    spit [file join $folder .spiceinit] "$spiceinit\n"
     spit [file join $folder run.sp] $deck
 }
 
@@ -369,12 +300,12 @@ proc sweep::run_error {folder output} {
     if {![file isfile $rcfile]} {
         return "ngspice did not run"
     }
-    set code [string trim [slurp_abs $rcfile]]
+    set code [string trim [slurp $rcfile]]
     if {$code == 124} {
         return "ngspice timed out"
     }
     set log [file join $folder run.log]
-    set text [expr {[file isfile $log] ? [slurp_abs $log] : ""}]
+    set text [expr {[file isfile $log] ? [slurp $log] : ""}]
     foreach pattern {
         {(?mi)^\s*error[^\n]*}
         {(?i)timestep too small[^\n]*}
@@ -388,42 +319,28 @@ proc sweep::run_error {folder output} {
     if {$code != 0} {
         return "ngspice exit $code"
     }
-    if {![file isfile [file join $folder $output]] || [file size [file join $folder $output]] == 0} {
+    set data [file join $folder $output]
+    if {![file isfile $data] || [file size $data] == 0} {
         return "ngspice wrote no $output"
     }
     return ""
-}
-
-proc sweep::slurp_abs {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Run the oscillator measurement on one waveform file
 proc sweep::measure_osc {folder vdd} {
     variable root
     set script [file join $root meas osc.tcl]
-    set file [file join $folder osc.dat]
-    set status [catch {exec tclsh $script $file -en-high $vdd 2>@1} output options]
+    set status [catch {exec tclsh $script [file join $folder osc.dat] -en-high $vdd 2>@1} output options]
     spit [file join $folder meas.txt] "$output\n"
     if {$status} {
         set message "osc.tcl exit status [lindex [dict get $options -errorcode] end]"
-        foreach line [split $output \n] {
-            if {[regexp {^osc\.tcl:\s*(.+)$} $line -> text]} {
-                set message $text
-                break
-            }
-        }
+        regexp -line {^osc\.tcl:\s*(.+)$} $output -> message
         regsub -all {\S*/build/sweep/} $message {} message
         return [list 0 $message]
     }
     set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> name value]} {
-            dict set figures $name $value
-        }
+    foreach {-> name value} [regexp -all -line -inline {^\s*(\w+)\s*=\s*(\S+)} $output] {
+        dict set figures $name $value
     }
     return [list 1 $figures]
 }
@@ -432,8 +349,7 @@ proc sweep::measure_osc {folder vdd} {
 proc sweep::mim_law {} {
     global env
     set path [file join $env(PDK_ROOT) sky130A libs.tech xschem sky130_fd_pr cap_mim_m3_1.sym]
-    set text [slurp_abs $path]
-    if {![regexp {@W \* @L \* ([0-9.eE+-]+) \+ \( @W \+ @L \) \* ([0-9.eE+-]+)} $text -> area perimeter]} {
+    if {![regexp {@W \* @L \* ([0-9.eE+-]+) \+ \( @W \+ @L \) \* ([0-9.eE+-]+)} [slurp $path] -> area perimeter]} {
         error "$path: no capacitance law found"
     }
     return [list $area $perimeter]
@@ -457,10 +373,7 @@ proc sweep::spice_number {text} {
     if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[tgkmunpf])?[a-z]*$} $text -> number suffix]} {
         error "cannot read the number \"$text\""
     }
-    set factor 1.0
-    if {$suffix ne ""} {
-        set factor [dict get $scale [string tolower $suffix]]
-    }
+    set factor [expr {$suffix eq "" ? 1.0 : [dict get $scale [string tolower $suffix]]}]
     return [expr {$number * $factor}]
 }
 
@@ -481,12 +394,8 @@ proc sweep::slope {xs ys} {
     if {$count < 2} {
         error "fewer than two points"
     }
-    set mx 0.0
-    set my 0.0
-    foreach x $xs y $ys {
-        set mx [expr {$mx + $x / $count}]
-        set my [expr {$my + $y / $count}]
-    }
+    set mx [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
+    set my [expr {[tcl::mathop::+ {*}$ys] / double($count)}]
     set sxy 0.0
     set sxx 0.0
     foreach x $xs y $ys {
@@ -506,51 +415,50 @@ proc sweep::interpolate {xs ys x} {
     while {$segment < $count - 2 && $x > [lindex $xs $segment+1]} {
         incr segment
     }
-    set x0 [lindex $xs $segment]
-    set x1 [lindex $xs $segment+1]
-    set y0 [lindex $ys $segment]
-    set y1 [lindex $ys $segment+1]
+    lassign [lrange $xs $segment $segment+1] x0 x1
+    lassign [lrange $ys $segment $segment+1] y0 y1
     set outside [expr {$x < [lindex $xs 0] || $x > [lindex $xs end]}]
     return [list [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}] $outside]
 }
 
 # Format a number or a placeholder
 proc sweep::number {value {format %.3f}} {
-    if {$value eq "" || ![string is double -strict $value]} {
+    if {![string is double -strict $value]} {
         return "n/a"
     }
     return [format $format $value]
 }
 
-# Describe the source revision
-proc sweep::revision {} {
+# Name the commit and list the tracked files that differ from it, outside runs/ and build/
+proc sweep::source_state {} {
     variable root
-    set dirty [expr {[catch {exec git -C $root status --porcelain -- . :!build :!runs} status] || $status ne ""}]
     if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
-        set count [llength [split [string trim $status] \n]]
-        return "uncommitted (no commit yet, $count paths untracked or changed)"
+        return [list "" {}]
     }
-    if {!$dirty} {
-        return $commit
-    }
-    catch {exec git -C $root diff --shortstat HEAD} stat
-    set untracked 0
+    set status [exec git -C $root status --porcelain --untracked-files=no -- . :!runs :!build]
+    set changed {}
     foreach line [split $status \n] {
-        if {[string match "??*" $line]} {
-            incr untracked
+        if {[string trim $line] ne ""} {
+            lappend changed [lindex $line end]
         }
     }
-    return "uncommitted on $commit ([string trim $stat], $untracked untracked)"
+    return [list $commit $changed]
+}
+
+proc sweep::source_text {} {
+    lassign [source_state] commit changed
+    if {$commit eq ""} {
+        return "no git commit"
+    }
+    if {[llength $changed] == 0} {
+        return $commit
+    }
+    return "$commit with uncommitted changes to [llength $changed] tracked files"
 }
 
 # Write a markdown table
 proc sweep::table {header rows} {
-    set lines [list "| [join $header { | }] |"]
-    set rule {}
-    foreach column $header {
-        lappend rule ---
-    }
-    lappend lines "| [join $rule { | }] |"
+    set lines [list "| [join $header { | }] |" "| [join [lrepeat [llength $header] ---] { | }] |"]
     foreach row $rows {
         lappend lines "| [join $row { | }] |"
     }

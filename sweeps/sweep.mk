@@ -1,0 +1,13 @@
+# taphase characterisation sweeps and crossing corners
+
+SWEEP_JOBS ?= 6
+SWEEP_OUT ?= runs
+SWEEP_ARGS ?=
+CROSSINGS_BENCHES ?= ota kick osc range
+
+.PHONY: spread critical codes crossings
+spread critical codes: netlist
+	tclsh sweeps/sweep.tcl $@ -jobs $(SWEEP_JOBS) -out $(SWEEP_OUT) $(SWEEP_ARGS)
+
+crossings: netlist
+	tclsh sweeps/sweep.tcl crossings -jobs $(SWEEP_JOBS) -out $(SWEEP_OUT) -benches '$(CROSSINGS_BENCHES)' $(SWEEP_ARGS)

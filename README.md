@@ -73,11 +73,12 @@ You need the tools of the machine image: ngspice 45, xschem, tclsh with tcllib, 
 
 | command | what it does |
 |---|---|
-| `make osc` | runs the whole circuit at tt and code 64, prints its figures and writes `doc/osc_tt.png` (needs gnuplot) |
+| `make osc` | runs the whole circuit at tt and code 64, prints its figures and the rows it misses, and writes `doc/osc_tt.png` (installs gnuplot-nox where it is missing) |
 | `make test` | runs the tcltest cases of the measurement code, then `signoff run` whole on each configuration in `signoff/` |
 | `make netlist` | netlists the xschem leaf cells into `build/xschem/` |
 | `make schematics` | rewrites the generated schematics from `xschem/gen/` |
-| `make spread`, `make critical`, `make codes` | the recorded sweeps, written to `runs/` |
+| `make spread`, `make critical`, `make codes` | the recorded sweeps of `sweeps/`, written to `runs/` from a commit only (`SWEEP_OUT=folder` writes elsewhere) |
+| `make crossings` | runs the benches of `CROSSINGS_BENCHES` (ota kick osc range) at the crossing corners of `sweeps/crossings.toml` and writes `runs/crossings.md` |
 | `make table` | writes the results table above from the last sign-off run |
 
 ![Sensor currents at tt](doc/osc_tt.png)
