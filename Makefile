@@ -4,6 +4,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include flow/xschem.mk
+include flow/layout.mk
 include sweeps/sweep.mk
 
 .PHONY: all test meas-test schematics-current signoff osc table clean

@@ -253,3 +253,85 @@ with the loops, so each is still to come.
      - moderate
      - The comparator squares a signal whose DC is removed.
      - osc over 30 samples (clk_osc frequency equal to that of the sensor currents within 0.5%)
+
+Review of the DC servos and the pin reference
+---------------------------------------------
+
+The first servos ran away in simulation because the pin and replica currents moved vmid. The plan was
+changed: vmid keeps the ring's loads, a second divider (vpin) takes the pin legs and the replica
+resistors, and the sensor servo trims with a pair that sinks from both sensor diodes. One reviewer
+who had no part in the change read the specification, the plan and a description of the change, and
+tried to break it by hand calculation. Nothing was simulated in the review. The first 30-sample run
+of the changed circuit on the schematic came after it: 17 of 30 rings did not start, and the running
+ones put the pins 61 to 610 mV from vmid and the a nodes up to 138 mV from vmid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 26
+     - Pin DC over 30 samples. The balance servo zeroes only the unit replica, so every unit-level
+       error reaches the pins four times over: the integrator's offset (1.85 mV sigma from the pair,
+       5.9 mV from a W=1 L=2 PMOS mirror) through the replica resistor, the replica's own copy error
+       and the output copies. Estimated worst of 30 about 115 mV against +-60 mV.
+     - serious
+     - The integrator mirror is W=2 L=4 in both servos and the balance pair W=4 L=4 (about 2.3 mV
+       sigma together). The output copies' own mismatch is not reduced yet and stays open.
+     - ``pin_dc_mismatch`` row (osc over 30 samples); pending
+   * - 27
+     - A single o_sp replica cancels o_sp's systematic copy error and doubles o_sn's on the n pins.
+     - moderate
+     - None yet. The n pins are returned to the bench's 0.9 V source, so osc does not judge them.
+     - none yet
+   * - 28
+     - A balance trim of +-1.1 uA (+-4.4 uA at a pin) is below the 5.1 uA that the first version's
+       worst pin needed.
+     - serious
+     - The trim tail is 2 sbias units (+-8.8 uA at a pin) and CS 0.65 pF keeps the unity gain under
+       f0/50 (343 kHz at ff_cold).
+     - servo bench at every corner; ``pin_dc_mismatch``
+   * - 29
+     - The a-node trim runs from sbias, while the offsets it cancels follow nbias (1.46 times at
+       code 127), and at code 0 the unity gain may pass f0/50.
+     - moderate
+     - None yet.
+     - servo bench at codes 0 and 127, to come
+   * - 30
+     - The a-node integrator's unfiltered input pair rectifies the 20 MHz ring signal; at large
+       amplitude it slews and acts as a peak detector, and the inductor of the servo bench hides it.
+     - moderate
+     - None yet; a filter would load the a node at f0 (400 kOhm is 2.5 uS, a quarter of g_a). The
+       amplitude loops lower the swing that the pair sees.
+     - ``a_node_dc`` and ``a_node_dc_mismatch`` rows
+   * - 31
+     - The servo's gate and trim capacitance on each a node (20 to 30 fF) takes 2 to 3 points of the
+       6% excess, and the sensor peak falls at ss_cold.
+     - serious
+     - C1 is reduced to hold the sensor peak at tt on the extracted stage. The excess itself is for
+       the amplitude loops.
+     - osc at every corner (``main_corners``)
+   * - 32
+     - After a long en-low time or a re-kick the servos start from their preset and need about 1.5 us.
+     - moderate
+     - Both integrators are preset to vmid while en is low, so neither drifts to a rail.
+     - kick and osc benches; a re-kick case comes with the cal bench
+   * - 33
+     - The amplitude loops' detector needs a replica, and a second unservoed replica would carry 3.7%
+       error at 3 sigma.
+     - moderate
+     - The detector is to sit in series with o_rep.
+     - agc bench, to come
+   * - 34
+     - The integrating capacitors return to vssa, so a supply step injects about 0.5 uA per 100 mV.
+     - minor
+     - None.
+     - none
+
+Checked and found harmless by the review: vpin against vmid (1.9 mV sigma), the b-leg path through
+vmid (no DC loop gain), the servos' phase shift at f0 (0.05 degree), switch injection (about 1 mV),
+and power (about 0.73 mW in total).

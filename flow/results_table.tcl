@@ -30,7 +30,7 @@ set dirty [expr {[string trim [exec git -C $run_tree status --porcelain --untrac
 set stamp [clock format [file mtime $table_file] -format "%Y-%m-%d %H:%M" -gmt 1]
 set block "<!-- results begin: written by flow/results_table.tcl from the spec/table.md of signoff run -->\n"
 append block "Figures of `signoff run signoff/taphase.toml` at commit $commit$dirty, $stamp UTC. "
-append block "Every figure comes from the schematic netlists (no layout is extracted yet).\n\n"
+append block "The ring stages are extracted from their Magic layout (capacitance only); the other cells are schematic netlists.\n\n"
 append block $table "\n<!-- results end -->"
 
 # Replace the block between the markers

@@ -72,20 +72,48 @@ proc meas::read_wrdata {path} {
         set previous $time
     }
 
+    # Pair the two columns of each complex vector, which wrdata writes under one name
     set columns [dict create]
+    set complex [dict create]
+    set previous {}
     for {set index 0} {$index < $count} {incr index} {
-        dict set columns [string tolower [lindex $names $index]] $values($index)
+        set name [lindex $names $index]
+        set key [string tolower $name]
+        if {$key eq $previous && ![dict exists $complex $key]} {
+            dict set complex $key [list [dict get $columns $key] $values($index)]
+            dict unset columns $key
+        } elseif {[dict exists $columns $key] || [dict exists $complex $key]} {
+            error "$path: column \"$name\" repeats (write with wr_singlescale)"
+        } else {
+            dict set columns $key $values($index)
+        }
+        set previous $key
     }
-    return [dict create path $path names $names rows $rows columns $columns]
+    return [dict create path $path names $names rows $rows columns $columns complex $complex]
 }
 
 # Return one column by name, case-insensitive
 proc meas::column {data name} {
     set key [string tolower $name]
+    if {[dict exists $data complex $key]} {
+        error "[dict get $data path]: column \"$name\" is complex (real and imaginary columns)"
+    }
     if {![dict exists $data columns $key]} {
         error "[dict get $data path]: no column \"$name\" (columns: [dict get $data names])"
     }
     return [dict get $data columns $key]
+}
+
+# Return the real and imaginary parts of a complex column
+proc meas::complex_column {data name} {
+    set key [string tolower $name]
+    if {[dict exists $data complex $key]} {
+        return [dict get $data complex $key]
+    }
+    if {[dict exists $data columns $key]} {
+        error "[dict get $data path]: column \"$name\" is real, a complex vector has two columns"
+    }
+    error "[dict get $data path]: no column \"$name\" (columns: [dict get $data names])"
 }
 
 # Return the scale column
@@ -540,6 +568,238 @@ proc meas::analyze_currents {data names args} {
 # Return min, max and mean of a column over a window
 proc meas::column_stats {data name t0 t1} {
     return [window_stats [scale $data] [column $data $name] $t0 $t1]
+}
+
+# Return a clock's frequency from its rising edges over a window
+#
+# Edges count from half a reference period before t0 to half a period after
+# t1, so a clock at the reference frequency gives one edge a cycle. A clock
+# that stops inside the window leaves a longer gap at an end of the window
+# than between any two of its edges, and is an error.
+proc meas::window_frequency {times values level t0 t1 period} {
+    variable hysteresis
+    set start [expr {$t0 - 0.5 * $period}]
+    set stop [expr {$t1 + 0.5 * $period}]
+    set edges {}
+    foreach edge [crossings $times $values $level [expr {$hysteresis * abs($level)}]] {
+        if {$edge >= $start && $edge < $stop} {
+            lappend edges $edge
+        }
+    }
+    if {[llength $edges] < 2} {
+        error "[llength $edges] rising crossings of $level from [format %.4g $start] to\
+            [format %.4g $stop] s (does not toggle)"
+    }
+
+    # Look for a stop at either end
+    set longest 0.0
+    foreach first [lrange $edges 0 end-1] second [lrange $edges 1 end] {
+        set longest [expr {max($longest, $second - $first)}]
+    }
+    set lead [expr {[lindex $edges 0] - $start}]
+    set tail [expr {$stop - [lindex $edges end]}]
+    if {max($lead, $tail) > 1.5 * $longest} {
+        error "rising crossings of $level only from [format %.4g [lindex $edges 0]] to\
+            [format %.4g [lindex $edges end]] s in the window [format %.4g $start] to\
+            [format %.4g $stop] s (stops toggling)"
+    }
+    return [expr {([llength $edges] - 1) / double([lindex $edges end] - [lindex $edges 0])}]
+}
+
+# List {start end peak} for each whole cycle between rising crossings
+proc meas::cycle_peaks {times values level hysteresis} {
+    set edges [crossings $times $values $level $hysteresis]
+    set cycles {}
+    foreach t0 [lrange $edges 0 end-1] t1 [lrange $edges 1 end] {
+        lassign [extremes $times $values $t0 $t1] minimum maximum
+        lappend cycles [list $t0 $t1 [expr {0.5 * ($maximum - $minimum)}]]
+    }
+    return $cycles
+}
+
+# Return the mean of the peaks of a list of cycles
+proc meas::mean_peak {cycles} {
+    set sum 0.0
+    foreach cycle $cycles {
+        set sum [expr {$sum + [lindex $cycle 2]}]
+    }
+    return [expr {$sum / [llength $cycles]}]
+}
+
+# Measure the response of the currents to amplitude reference steps
+#
+# Steps is {t1 t2}: the reference of one stage steps at t1 and back at t2.
+# The options are -stage (the index of the stepped current in names),
+# -min_peak (A), -min_change (the least relative change of the stepped current
+# at each step), -band (relative settling band), -final_cycles (cycle peaks
+# averaged for a final value) and -min_cycles (whole cycles needed after each
+# step). Cycles that straddle a step belong to neither side.
+proc meas::analyze_steps {data names steps args} {
+    variable hysteresis
+    set options [dict merge [dict create -stage 0 -min_peak 0.0 -min_change 0.02 -band 0.01 \
+        -final_cycles 10 -min_cycles 20] $args]
+    set final_cycles [dict get $options -final_cycles]
+    set min_cycles [dict get $options -min_cycles]
+    set band [dict get $options -band]
+    set stage [dict get $options -stage]
+    set times [scale $data]
+    set t_end [lindex $times end]
+
+    # Check the steps
+    if {[llength $steps] != 2} {
+        error "two step times needed, got: $steps"
+    }
+    lassign $steps t_up t_down
+    if {!($t_up > [lindex $times 0] && $t_up < $t_down && $t_down < $t_end)} {
+        error "steps at $t_up and $t_down s are not in order within the record,\
+            which runs from [lindex $times 0] to $t_end s"
+    }
+    if {![string is integer -strict $stage] || $stage < 0 || $stage >= [llength $names]} {
+        error "stage $stage names none of the [llength $names] currents"
+    }
+    set bounds [list $t_up $t_down $t_end]
+
+    set responses {}
+    foreach name $names {
+        set values [column $data $name]
+        if {[catch {cycle_span $times $values $final_cycles [dict get $options -min_peak]} span]} {
+            error "$name: $span"
+        }
+        set cycles [cycle_peaks $times $values [dict get $span mean] \
+            [expr {$hysteresis * [dict get $span peak]}]]
+
+        # Take the value before the first step
+        set before [lmap cycle $cycles {
+            if {[lindex $cycle 1] > $t_up} {
+                continue
+            }
+            set cycle
+        }]
+        if {[llength $before] < $final_cycles} {
+            error "$name: [llength $before] whole cycles before the step at $t_up s,\
+                at least $final_cycles needed"
+        }
+        set before [lrange $before end-[expr {$final_cycles - 1}] end]
+        set previous [mean_peak $before]
+
+        # Find a stop from the cycles before the first step to the end
+        set watched [lmap cycle $cycles {
+            if {[lindex $cycle 0] < [lindex $before 0 0]} {
+                continue
+            }
+            set cycle
+        }]
+        set durations [lsort -real [lmap cycle $watched {expr {[lindex $cycle 1] - [lindex $cycle 0]}}]]
+        set period [lindex $durations [expr {[llength $durations] / 2}]]
+        foreach cycle $watched {
+            lassign $cycle t0 t1
+            if {$t1 - $t0 > 1.5 * $period} {
+                error "$name: no rising crossing from [format %.4g $t0] to [format %.4g $t1] s (stops)"
+            }
+        }
+        set last [lindex $cycles end 1]
+        if {$t_end - $last > 1.5 * $period} {
+            error "$name: no rising crossing after [format %.4g $last] s, the record ends at\
+                [format %.4g $t_end] s (stops)"
+        }
+
+        # Measure each step against the value before it
+        set steps_of_name {}
+        foreach t_step [lrange $bounds 0 end-1] t_next [lrange $bounds 1 end] {
+            set segment [lmap cycle $cycles {
+                if {[lindex $cycle 0] < $t_step || [lindex $cycle 1] > $t_next} {
+                    continue
+                }
+                set cycle
+            }]
+            if {[llength $segment] < $min_cycles} {
+                error "$name: [llength $segment] whole cycles from the step at $t_step s to $t_next s,\
+                    at least $min_cycles needed"
+            }
+            set final [mean_peak [lrange $segment end-[expr {$final_cycles - 1}] end]]
+            set change [expr {$final - $previous}]
+            set direction [expr {$change < 0.0 ? -1.0 : 1.0}]
+
+            # Find the last cycle outside the band and the largest excursion past the final value
+            set settled [lindex $segment 0 0]
+            set excursion 0.0
+            foreach cycle $segment {
+                lassign $cycle t0 t1 peak
+                if {abs($peak - $final) > $band * $final} {
+                    set settled $t1
+                }
+                set excursion [expr {max($excursion, $direction * ($peak - $final))}]
+            }
+            if {$settled == [lindex $segment end 1]} {
+                error "$name: not within [format %g [expr {100.0 * $band}]] % of its final value by $t_next s\
+                    after the step at $t_step s"
+            }
+            lappend steps_of_name [dict create step $t_step before $previous final $final \
+                change $change settle [expr {$settled - $t_step}] excursion $excursion]
+            set previous $final
+        }
+        lappend responses $steps_of_name
+    }
+
+    # Check that the stepped current follows its reference
+    set stepped [lindex $names $stage]
+    set overshoot 0.0
+    foreach response [lindex $responses $stage] {
+        set change [dict get $response change]
+        set relative [expr {abs($change) / [dict get $response before]}]
+        if {$relative < [dict get $options -min_change]} {
+            set least [format %g [expr {100.0 * [dict get $options -min_change]}]]
+            error "$stepped: changes by [format %.3g [expr {100.0 * $relative}]] % at the step at\
+                [dict get $response step] s, under $least % (not the stepped current?)"
+        }
+        set overshoot [expr {max($overshoot, 100.0 * [dict get $response excursion] / abs($change))}]
+    }
+
+    set settle 0.0
+    foreach response [concat {*}$responses] {
+        set settle [expr {max($settle, [dict get $response settle])}]
+    }
+    return [dict create responses $responses overshoot_pct $overshoot settle $settle]
+}
+
+# Return the unity-gain frequency and phase margin of a loop gain
+#
+# The loop gain T is given at rising frequencies. The crossing is the first
+# point where |T| falls through 1, interpolated in log f on log |T|, with
+# the phase unwrapped from the lowest frequency and interpolated alike. The
+# margin is 180 degrees plus that phase.
+proc meas::loop_margin {frequencies real imaginary} {
+    set degrees [expr {180.0 / acos(-1.0)}]
+    set previous {}
+    set phase 0.0
+    foreach f $frequencies x $real y $imaginary {
+        if {$f <= 0.0} {
+            error "frequency $f is not positive"
+        }
+        set magnitude [expr {hypot($x, $y)}]
+        set angle [expr {atan2($y, $x) * $degrees}]
+
+        # Unwrap against the previous point
+        if {$previous ne ""} {
+            set angle [expr {$angle - 360.0 * round(($angle - $phase) / 360.0)}]
+        }
+        set phase $angle
+
+        if {$previous ne ""} {
+            lassign $previous f0 magnitude0 phase0
+            if {$magnitude0 >= 1.0 && $magnitude < 1.0} {
+                if {$magnitude <= 0.0} {
+                    error "loop gain is zero at $f Hz"
+                }
+                set fraction [expr {-log($magnitude0) / (log($magnitude) - log($magnitude0))}]
+                set ugf [expr {exp(log($f0) + $fraction * (log($f) - log($f0)))}]
+                set crossing [expr {$phase0 + $fraction * ($phase - $phase0)}]
+                return [dict create ugf $ugf phase $crossing pm [expr {180.0 + $crossing}]]
+            }
+        }
+        set previous [list $f $magnitude $phase]
+    }
+    error "|T| does not fall through 1 from [lindex $frequencies 0] to [lindex $frequencies end] Hz"
 }
 
 # Parse "FILE -option value ..." against a dict of defaults

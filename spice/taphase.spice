@@ -6,10 +6,10 @@
 * bias DAC: nbias follows the code, sbias and bias_comp follow iref alone
 xdac vdda vssa iref code6 code5 code4 code3 code2 code1 code0 nbias bias_comp sbias taphase_dac
 
-* mid-supply reference, kick level and the nine legs
-xvmid vdda vssa vmid vkick b0 b1 b2 iout_p0 iout_p1 iout_p2 iout_n0 iout_n1 iout_n2 taphase_vmid
+* mid-supply references (vmid for the ring, vpin for the pins), kick level and the nine legs
+xvmid vdda vssa vmid vpin vkick b0 b1 b2 iout_p0 iout_p1 iout_p2 iout_n0 iout_n1 iout_n2 taphase_vmid
 
-xcore vdda vssa en nbias sbias vmid vkick a0 a1 a2 b0 b1 b2
+xcore vdda vssa en nbias sbias vmid vpin vkick a0 a1 a2 b0 b1 b2
 + iout_p0 iout_p1 iout_p2 iout_n0 iout_n1 iout_n2 taphase_core
 
 * zero-crossing comparator on stage 0, in phase with iout_p0

@@ -1,31 +1,34 @@
 * taphase core: three-stage OTA-C ring
 
-.subckt taphase_core vdda vssa en nbias sbias vmid vkick a0 a1 a2 b0 b1 b2
-+ iout_p0 iout_p1 iout_p2 iout_n0 iout_n1 iout_n2 c1_side=16.25
+.subckt taphase_core vdda vssa en nbias sbias vmid vpin vkick a0 a1 a2 b0 b1 b2
++ iout_p0 iout_p1 iout_p2 iout_n0 iout_n1 iout_n2
 
-* ring stages: o_next of each stage drives the next a node
+* ring stages as drawn: o_next of each stage drives the next a node, inn closes its follower on b
 * Each stage leads the one before it by 120 degrees, so stage 2 carries phase 1.
-xota0 vdda vssa a0 b0 nbias sbias b0 a1 iout_p0 iout_n0 taphase_ota
-xota1 vdda vssa a1 b1 nbias sbias b1 a2 iout_p2 iout_n2 taphase_ota
-xota2 vdda vssa a2 b2 nbias sbias b2 a0 iout_p1 iout_n1 taphase_ota
+xstage0 vdda vssa a0 b0 nbias sbias a1 iout_p0 iout_n0 vmid b0 r0 e1_0 e2_0 taphase_stage
+xstage1 vdda vssa a1 b1 nbias sbias a2 iout_p2 iout_n2 vmid b1 r1 e1_1 e2_1 taphase_stage
+xstage2 vdda vssa a2 b2 nbias sbias a0 iout_p1 iout_n1 vmid b2 r2 e1_2 e2_2 taphase_stage
 
-* a-node loads to vmid, k about 0.17 at tt
-xgl0 vdda vssa a0 vmid nbias taphase_gl
-xgl1 vdda vssa a1 vmid nbias taphase_gl
-xgl2 vdda vssa a2 vmid nbias taphase_gl
+* a-node servos: each holds its a node's average at vmid against the o_next offset of the stage before
+xservo0 vdda vssa en enb sbias vmid vmid a0 a0 taphase_servo
+xservo1 vdda vssa en enb sbias vmid vmid a1 a1 taphase_servo
+xservo2 vdda vssa en enb sbias vmid vmid a2 a2 taphase_servo
 
-* C1 side: 1.06 times the critical C2/C1 at tt from the C1 sweep on the whole circuit.
-* The slow corners run closer to critical, so 1.04 leaves them too little to start on.
-xc1_0 a0 vssa sky130_fd_pr__cap_mim_m3_1 W={c1_side} L={c1_side} MF=1
-xc1_1 a1 vssa sky130_fd_pr__cap_mim_m3_1 W={c1_side} L={c1_side} MF=1
-xc1_2 a2 vssa sky130_fd_pr__cap_mim_m3_1 W={c1_side} L={c1_side} MF=1
+* sensor balance servos on the unit replicas. The replica resistor returns to vpin, not vmid, so a
+* replica or pin current never moves the ring's reference.
+* About 100k (L=108): the integrator's offset of about 2.3 mV sigma is 23 nA, 90 nA at the pins; 0.8 pF keeps the integrator
+* input within a few tens of millivolts at 20 MHz.
+xbalance0 vdda vssa en enb sbias vmid r0 vpin e1_0 e2_0 taphase_balance
+xbalance1 vdda vssa en enb sbias vmid r1 vpin e1_1 e2_1 taphase_balance
+xbalance2 vdda vssa en enb sbias vmid r2 vpin e1_2 e2_2 taphase_balance
+xrrep0 r0 vpin vssa sky130_fd_pr__res_high_po_0p35 L=108 mult=1
+xrrep1 r1 vpin vssa sky130_fd_pr__res_high_po_0p35 L=108 mult=1
+xrrep2 r2 vpin vssa sky130_fd_pr__res_high_po_0p35 L=108 mult=1
+xcrep0 r0 vssa sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xcrep1 r1 vssa sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xcrep2 r2 vssa sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 
-* C2 = 1.66 pF with its wire load sets f with g_a
-xc2_0 b0 vssa sky130_fd_pr__cap_mim_m3_1 W=28.4 L=28.4 MF=1
-xc2_1 b1 vssa sky130_fd_pr__cap_mim_m3_1 W=28.4 L=28.4 MF=1
-xc2_2 b2 vssa sky130_fd_pr__cap_mim_m3_1 W=28.4 L=28.4 MF=1
-
-* enable inverter, minimum size: it drives only the eight switch gates on enb
+* enable inverter, minimum size: it drives only the switch gates on enb
 xmen_p enb en vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmen_n enb en vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -50,13 +53,7 @@ xsw_a2p a2 en vmid vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 
 xsw_b2n b2 enb vmid vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw_b2p b2 en vmid vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads, equal in the three stages
-cw_a0 a0 vssa 15f
-cw_a1 a1 vssa 15f
-cw_a2 a2 vssa 15f
-cw_b0 b0 vssa 10f
-cw_b1 b1 vssa 10f
-cw_b2 b2 vssa 10f
+* estimated wire loads from the stages to the sensor pins
 cw_p0 iout_p0 vssa 20f
 cw_p1 iout_p1 vssa 20f
 cw_p2 iout_p2 vssa 20f

@@ -330,7 +330,8 @@ proc sweep::run_error {folder output} {
 proc sweep::measure_osc {folder vdd} {
     variable root
     set script [file join $root meas osc.tcl]
-    set status [catch {exec tclsh $script [file join $folder osc.dat] -en-high $vdd 2>@1} output options]
+    set status [catch {exec tclsh $script [file join $folder osc.dat] -en-high $vdd \
+        -ring {} -a-nodes {} -vmid {} -clk {} 2>@1} output options]
     spit [file join $folder meas.txt] "$output\n"
     if {$status} {
         set message "osc.tcl exit status [lindex [dict get $options -errorcode] end]"

@@ -4,16 +4,19 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} 0 -1000 0 1 {name=p48 lab=vdda}
-C {iopin.sym} 0 0 0 1 {name=p49 lab=vssa}
+C {iopin.sym} 0 -1000 0 1 {name=p55 lab=vdda}
+C {iopin.sym} 0 0 0 1 {name=p56 lab=vssa}
 C {ipin.sym} 0 -500 0 0 {name=p8 lab=inp}
 C {ipin.sym} 0 -410 0 0 {name=p9 lab=inn}
 C {ipin.sym} 0 -350 0 0 {name=p10 lab=nbias}
 C {ipin.sym} 2200 -150 0 0 {name=p13 lab=sbias}
 C {opin.sym} 1980 -600 0 0 {name=p11 lab=o_fb}
 C {opin.sym} 1980 -550 0 0 {name=p12 lab=o_next}
-C {opin.sym} 4700 -550 0 0 {name=p46 lab=o_sp}
-C {opin.sym} 4700 -500 0 0 {name=p47 lab=o_sn}
+C {opin.sym} 5100 -550 0 0 {name=p50 lab=o_sp}
+C {opin.sym} 5100 -500 0 0 {name=p51 lab=o_sn}
+C {opin.sym} 5100 -450 0 0 {name=p52 lab=o_rep}
+C {iopin.sym} 5100 -900 0 0 {name=p53 lab=e1}
+C {iopin.sym} 5100 -920 0 0 {name=p54 lab=e2}
 C {sky130_fd_pr/nfet_01v8.sym} 280 -500 0 0 {name=M1
 L=0.5
 W=16
@@ -784,6 +787,77 @@ T {same as M35} 4510 -122 0 0 0.2 0.2 {}
 N 4500 -150 4500 -120 {lab=vssa}
 N 4500 -270 4500 -180 {lab=g3}
 C {lab_wire.sym} 4500 -200 0 0 {name=l41 sig_type=std_logic lab=g3}
+C {sky130_fd_pr/pfet_01v8.sym} 4780 -850 0 0 {name=M41
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {unit replica of o_sp
+for the balance servo} 4810 -822 0 0 0.2 0.2 {}
+N 4800 -850 4800 -880 {lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 4780 -700 0 0 {name=M42
+L=0.5
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {same as M18} 4810 -672 0 0 0.2 0.2 {}
+N 4800 -700 4860 -700 {lab=vdda}
+C {lab_pin.sym} 4860 -700 0 1 {name=l42 sig_type=std_logic lab=vdda}
+N 4800 -820 4800 -730 {lab=h7}
+C {lab_wire.sym} 4800 -745 0 0 {name=l43 sig_type=std_logic lab=h7}
+C {sky130_fd_pr/nfet_01v8.sym} 4780 -300 0 0 {name=M44
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {same as M30} 4810 -272 0 0 0.2 0.2 {}
+N 4800 -300 4860 -300 {lab=vssa}
+C {lab_pin.sym} 4860 -300 0 1 {name=l44 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 4780 -150 0 0 {name=M43
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {same as M29} 4810 -122 0 0 0.2 0.2 {}
+N 4800 -150 4800 -120 {lab=vssa}
+N 4800 -270 4800 -180 {lab=g5}
+C {lab_wire.sym} 4800 -200 0 0 {name=l45 sig_type=std_logic lab=g5}
 N 2960 -850 2900 -850 {lab=e1}
 N 2900 -850 2900 -650 {lab=e1}
 N 2900 -650 3000 -650 {lab=e1}
@@ -806,12 +880,15 @@ N 3900 -350 3900 -330 {lab=f2}
 N 3900 -670 3900 -350 {lab=f2}
 N 4200 -670 4200 -330 {lab=o_sp}
 N 4500 -670 4500 -330 {lab=o_sn}
+N 4800 -670 4800 -330 {lab=o_rep}
 N 2940 -850 2940 -900 {lab=e1}
 N 3560 -850 3540 -850 {lab=e1}
 N 3540 -850 3540 -900 {lab=e1}
 N 4160 -850 4140 -850 {lab=e1}
 N 4140 -850 4140 -900 {lab=e1}
-N 2940 -900 4140 -900 {lab=e1}
+N 4760 -850 4740 -850 {lab=e1}
+N 4740 -850 4740 -900 {lab=e1}
+N 2940 -900 4740 -900 {lab=e1}
 N 3240 -850 3240 -920 {lab=e2}
 N 3860 -850 3840 -850 {lab=e2}
 N 3840 -850 3840 -920 {lab=e2}
@@ -821,7 +898,9 @@ N 3240 -920 4440 -920 {lab=e2}
 N 3840 -150 3840 -60 {lab=f2}
 N 4160 -150 4140 -150 {lab=f2}
 N 4140 -150 4140 -60 {lab=f2}
-N 3840 -60 4140 -60 {lab=f2}
+N 4760 -150 4740 -150 {lab=f2}
+N 4740 -150 4740 -60 {lab=f2}
+N 3840 -60 4740 -60 {lab=f2}
 N 3540 -150 3540 -40 {lab=f1}
 N 4460 -150 4440 -150 {lab=f1}
 N 4440 -150 4440 -40 {lab=f1}
@@ -838,7 +917,9 @@ N 4160 -700 4140 -700 {lab=vcp}
 N 4140 -700 4140 -780 {lab=vcp}
 N 4460 -700 4440 -700 {lab=vcp}
 N 4440 -700 4440 -780 {lab=vcp}
-N 2940 -780 4440 -780 {lab=vcp}
+N 4760 -700 4740 -700 {lab=vcp}
+N 4740 -700 4740 -780 {lab=vcp}
+N 2940 -780 4740 -780 {lab=vcp}
 N 2400 -780 2940 -780 {lab=vcp}
 N 3560 -300 3540 -300 {lab=vcn}
 N 3540 -300 3540 -225 {lab=vcn}
@@ -848,16 +929,21 @@ N 4460 -300 4440 -300 {lab=vcn}
 N 4440 -300 4440 -225 {lab=vcn}
 N 4160 -300 4140 -300 {lab=vcn}
 N 4140 -300 4140 -225 {lab=vcn}
-N 3540 -225 4440 -225 {lab=vcn}
+N 4760 -300 4740 -300 {lab=vcn}
+N 4740 -300 4740 -225 {lab=vcn}
+N 3540 -225 4740 -225 {lab=vcn}
 N 2700 -225 3540 -225 {lab=vcn}
-C {lab_wire.sym} 3000 -600 0 0 {name=l42 sig_type=std_logic lab=e1}
-C {lab_wire.sym} 3300 -600 0 0 {name=l43 sig_type=std_logic lab=e2}
-C {lab_wire.sym} 3600 -450 0 0 {name=l44 sig_type=std_logic lab=f1}
-C {lab_wire.sym} 3900 -450 0 0 {name=l45 sig_type=std_logic lab=f2}
-N 4200 -550 4700 -550 {lab=o_sp}
-N 4500 -500 4700 -500 {lab=o_sn}
-N 0 -1000 4700 -1000 {lab=vdda}
-N 0 0 4700 0 {lab=vssa}
+C {lab_wire.sym} 3000 -600 0 0 {name=l46 sig_type=std_logic lab=e1}
+C {lab_wire.sym} 3300 -600 0 0 {name=l47 sig_type=std_logic lab=e2}
+C {lab_wire.sym} 3600 -450 0 0 {name=l48 sig_type=std_logic lab=f1}
+C {lab_wire.sym} 3900 -450 0 0 {name=l49 sig_type=std_logic lab=f2}
+N 4200 -550 5100 -550 {lab=o_sp}
+N 4500 -500 5100 -500 {lab=o_sn}
+N 4800 -450 5100 -450 {lab=o_rep}
+N 4740 -900 5100 -900 {lab=e1}
+N 4440 -920 5100 -920 {lab=e2}
+N 0 -1000 5100 -1000 {lab=vdda}
+N 0 0 5100 0 {lab=vssa}
 N 300 -880 300 -1000 {lab=vdda}
 N 1500 -880 1500 -1000 {lab=vdda}
 N 900 -880 900 -1000 {lab=vdda}
@@ -872,6 +958,7 @@ N 4200 -880 4200 -1000 {lab=vdda}
 N 4500 -880 4500 -1000 {lab=vdda}
 N 3600 -880 3600 -1000 {lab=vdda}
 N 3900 -880 3900 -1000 {lab=vdda}
+N 4800 -880 4800 -1000 {lab=vdda}
 N 450 -320 450 0 {lab=vssa}
 N 900 -120 900 0 {lab=vssa}
 N 1800 -120 1800 0 {lab=vssa}
@@ -884,38 +971,7 @@ N 3600 -120 3600 0 {lab=vssa}
 N 3900 -120 3900 0 {lab=vssa}
 N 4500 -120 4500 0 {lab=vssa}
 N 4200 -120 4200 0 {lab=vssa}
-C {capa.sym} 4900 -250 0 0 {name=cw_d1
-m=1
-value=5f}
-T {estimated wire load} 4930 -222 0 0 0.2 0.2 {}
-N 4900 -280 4920 -280 {lab=d1}
-C {lab_pin.sym} 4920 -280 0 1 {name=l50 sig_type=std_logic lab=d1}
-N 4900 -220 4920 -220 {lab=vssa}
-C {lab_pin.sym} 4920 -220 0 1 {name=l51 sig_type=std_logic lab=vssa}
-C {capa.sym} 5050 -250 0 0 {name=cw_d2
-m=1
-value=5f}
-T {estimated wire load} 5080 -222 0 0 0.2 0.2 {}
-N 5050 -280 5070 -280 {lab=d2}
-C {lab_pin.sym} 5070 -280 0 1 {name=l52 sig_type=std_logic lab=d2}
-N 5050 -220 5070 -220 {lab=vssa}
-C {lab_pin.sym} 5070 -220 0 1 {name=l53 sig_type=std_logic lab=vssa}
-C {capa.sym} 5200 -250 0 0 {name=cw_n1
-m=1
-value=5f}
-T {estimated wire load} 5230 -222 0 0 0.2 0.2 {}
-N 5200 -280 5220 -280 {lab=n1}
-C {lab_pin.sym} 5220 -280 0 1 {name=l54 sig_type=std_logic lab=n1}
-N 5200 -220 5220 -220 {lab=vssa}
-C {lab_pin.sym} 5220 -220 0 1 {name=l55 sig_type=std_logic lab=vssa}
-C {capa.sym} 5350 -250 0 0 {name=cw_n2
-m=1
-value=5f}
-T {estimated wire load} 5380 -222 0 0 0.2 0.2 {}
-N 5350 -280 5370 -280 {lab=n2}
-C {lab_pin.sym} 5370 -280 0 1 {name=l56 sig_type=std_logic lab=n2}
-N 5350 -220 5370 -220 {lab=vssa}
-C {lab_pin.sym} 5370 -220 0 1 {name=l57 sig_type=std_logic lab=vssa}
+N 4800 -120 4800 0 {lab=vssa}
 T {taphase_ota} -40 -1170 0 0 0.6 0.6 {}
 T {ring OTA stage with current copies and sensor outputs} -40 -1120 0 0 0.35 0.35 {}
 T {Generated by xschem/gen/taphase_ota.tcl, edit the script and run make schematics} -40 -1085 0 0 0.25 0.25 {}

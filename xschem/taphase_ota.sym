@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 130 80 130 {}
-L 4 -80 -10 -80 130 {}
-L 4 80 -10 80 130 {}
+L 4 -80 150 80 150 {}
+L 4 -80 -10 -80 150 {}
+L 4 80 -10 80 150 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=vdda dir=inout}
 B 5 -102.5 27.5 -97.5 32.5 {name=vssa dir=inout}
 B 5 -102.5 47.5 -97.5 52.5 {name=inp dir=in}
@@ -21,6 +21,9 @@ B 5 97.5 7.5 102.5 12.5 {name=o_fb dir=out}
 B 5 97.5 27.5 102.5 32.5 {name=o_next dir=out}
 B 5 97.5 47.5 102.5 52.5 {name=o_sp dir=out}
 B 5 97.5 67.5 102.5 72.5 {name=o_sn dir=out}
+B 5 97.5 87.5 102.5 92.5 {name=o_rep dir=out}
+B 5 97.5 107.5 102.5 112.5 {name=e1 dir=inout}
+B 5 97.5 127.5 102.5 132.5 {name=e2 dir=inout}
 L 4 -100 10 -80 10 {}
 T {vdda} -75 4 0 0 0.2 0.2 {}
 L 4 -100 30 -80 30 {}
@@ -41,5 +44,11 @@ L 4 80 50 100 50 {}
 T {o_sp} 75 44 0 1 0.2 0.2 {}
 L 4 80 70 100 70 {}
 T {o_sn} 75 64 0 1 0.2 0.2 {}
+L 4 80 90 100 90 {}
+T {o_rep} 75 84 0 1 0.2 0.2 {}
+L 4 80 110 100 110 {}
+T {e1} 75 104 0 1 0.2 0.2 {}
+L 4 80 130 100 130 {}
+T {e2} 75 124 0 1 0.2 0.2 {}
 T {@symname} 0 -30 0 0 0.25 0.25 {hcenter=true}
-T {@name} 0 135 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 155 0 0 0.2 0.2 {hcenter=true}

@@ -57,7 +57,7 @@ proc osc_case {name times args} {
     global pi frequency enable_time osc_names
     set options [dict merge {
         -lags {0 120 240} -amplitudes {20e-6 20e-6 20e-6} -offset 0.0
-        -third 0.0 -tau 0.0 -stop {} -dead 0
+        -third 0.0 -tau 0.0 -stop {} -dead 0 -write 1
     } $args]
     set omega [expr {2.0 * $pi * $frequency}]
     set tau [dict get $options -tau]
@@ -98,7 +98,9 @@ proc osc_case {name times args} {
         }
         lappend rows $row
     }
-    write_file $name $osc_names $rows
+    if {[dict get $options -write]} {
+        write_file $name $osc_names $rows
+    }
     return $rows
 }
 
@@ -133,3 +135,138 @@ foreach time [random_grid 1.5e-6 0.2e-9 0.8e-9 99] {
     lappend rows [list $time [expr {0.9 + 0.9 * tanh(4.0 * sin($x))}]]
 }
 write_file clk_17p3.txt {time v(clk_osc)} $rows
+
+# Write an osc case with the ring nodes, vmid, clocks and loop controls
+#
+# The ring difference a0 - b0 carries 80 mV of fundamental with 2 mV of second and 3 mV of third
+# harmonic. The a nodes sit 5, 3 and -7 mV from vmid. clk_fast runs at 20.1 MHz, clk_stuck never
+# toggles and clk_stop stops at 0.7 us.
+proc loops_case {name times} {
+    global pi frequency osc_names
+    set omega [expr {2.0 * $pi * $frequency}]
+    set header [concat $osc_names {v(xdut.a0) v(xdut.a1) v(xdut.a2) v(xdut.b0) v(xdut.vmid)
+        v(clk_osc) v(clk_fast) v(clk_stuck) v(clk_stop) v(xdut.vagc0) v(xdut.vagc2)}]
+    set rows {}
+    foreach row [osc_case $name $times -write 0] {
+        set time [lindex $row 0]
+        set x [expr {$omega * $time}]
+        set third [expr {2.0 * $pi / 3.0}]
+        lappend row \
+            [expr {0.905 + 0.05 * sin($x) + 0.002 * sin(2.0 * $x) + 0.003 * sin(3.0 * $x)}] \
+            [expr {0.903 + 0.05 * sin($x - $third)}] \
+            [expr {0.893 + 0.05 * sin($x - 2.0 * $third)}] \
+            [expr {0.9 - 0.03 * sin($x)}] \
+            [expr {0.9 + 0.001 * sin(2.0 * $x)}] \
+            [expr {0.9 + 0.9 * tanh(4.0 * sin($x))}] \
+            [expr {0.9 + 0.9 * tanh(4.0 * sin(2.0 * $pi * 20.1e6 * $time))}] \
+            0.0 \
+            [expr {$time < 0.7e-6 ? 0.9 + 0.9 * tanh(4.0 * sin($x)) : 0.0}] \
+            0.6 \
+            [expr {0.75 + 0.01 * sin(2.0 * $x)}]
+        lappend rows $row
+    }
+    write_file $name $header $rows
+}
+
+loops_case osc_loops.txt [uniform_grid 1.0e-6 1e-9]
+
+# Place the reference steps of the agc cases
+set step_up 0.8e-6
+set step_down 2.8e-6
+
+# Approach a step of height with time constant tau
+proc first_order {height tau delay} {
+    return [expr {$delay < 0.0 ? 0.0 : $height * (1.0 - exp(-$delay / $tau))}]
+}
+
+# Rise past a step of height by excess, hold there, then fall back to it with time constant tau
+proc overshoot {height excess rise hold tau delay} {
+    if {$delay < 0.0} {
+        return 0.0
+    }
+    if {$delay < $rise} {
+        return [expr {$height * (1.0 + $excess) * $delay / $rise}]
+    }
+    if {$delay < $rise + $hold} {
+        return [expr {$height * (1.0 + $excess)}]
+    }
+    return [expr {$height * (1.0 + $excess * exp(-($delay - $rise - $hold) / $tau))}]
+}
+
+# Jump by height and decay back with time constant tau
+proc bump {height tau delay} {
+    return [expr {$delay < 0.0 ? 0.0 : $height * exp(-$delay / $tau)}]
+}
+
+# Describe one agc case
+#
+# Each envelope is a command that takes the time from a step and gives the relative change of the
+# amplitude, so a 20 uA current follows 1 + e(t - step_up) - e(t - step_down). An empty envelope
+# holds the amplitude. A column of stops is zero in each {from to} interval given for it.
+proc agc_case {name times header envelopes {stops {}}} {
+    global pi frequency step_up step_down
+    set omega [expr {2.0 * $pi * $frequency}]
+    set rows {}
+    foreach time $times {
+        set row [list $time]
+        set index 0
+        foreach envelope $envelopes {
+            set gain 1.0
+            if {$envelope ne ""} {
+                set gain [expr {$gain + [{*}$envelope [expr {$time - $step_up}]] \
+                    - [{*}$envelope [expr {$time - $step_down}]]}]
+            }
+            foreach {from to} [lindex $stops $index] {
+                if {$time >= $from && $time < $to} {
+                    set gain 0.0
+                }
+            }
+            set lag [expr {($index % 3) * 2.0 * $pi / 3.0}]
+            lappend row [expr {20e-6 * $gain * sin($omega * $time - $lag)}]
+            incr index
+        }
+        lappend rows $row
+    }
+    write_file $name $header $rows
+}
+
+# Write the agc cases
+set agc_names {time i(vsense0) i(vsense1) i(vsense2)}
+agc_case agc_approach.txt [uniform_grid 4.8e-6 1e-9] $agc_names \
+    {{first_order 0.1 0.2e-6} {bump 0.08 0.25e-6} {}}
+agc_case agc_overshoot.txt [random_grid 4.8e-6 0.5e-9 1.5e-9 2024] $agc_names \
+    {{} {} {overshoot 0.1 0.25 0.1e-6 0.2e-6 0.15e-6}}
+agc_case agc_faults.txt [uniform_grid 4.8e-6 2e-9] [concat $agc_names {i(dropout) i(stopped)}] \
+    {{first_order 0.1 0.2e-6} {} {} {} {}} {{} {} {} {2.0e-6 2.3e-6} {4.0e-6 1.0}}
+
+# Write loop gains from 1 kHz to 100 MHz, 50 points a decade, as wrdata writes complex vectors
+#
+# t_node = (400 kHz / jf) / (1 + jf / 1 MHz), t_replica = (487.5 kHz / jf) / (1 + jf / 100 kHz)^2,
+# t_weak = 0.5 / (1 + jf / 100 kHz), and mag_node is |t_node| alone.
+set rows {}
+for {set point 0} {$point <= 250} {incr point} {
+    set f [expr {1e3 * 10.0 ** ($point / 50.0)}]
+    set x [expr {$f / 1e6}]
+    set denominator [expr {1.0 + $x ** 2}]
+    set node_real [expr {-400e3 / $f * $x / $denominator}]
+    set node_imaginary [expr {-400e3 / $f / $denominator}]
+
+    # 1 / (1 + jy)^2 = (1 - y^2 - 2jy) / (1 + y^2)^2, times -j k / f
+    set y [expr {$f / 100e3}]
+    set square [expr {(1.0 + $y ** 2) ** 2}]
+    set gain [expr {487.5e3 / $f}]
+    set replica_real [expr {-$gain * 2.0 * $y / $square}]
+    set replica_imaginary [expr {-$gain * (1.0 - $y ** 2) / $square}]
+
+    set weak_real [expr {0.5 / (1.0 + $y ** 2)}]
+    set weak_imaginary [expr {-0.5 * $y / (1.0 + $y ** 2)}]
+    lappend rows [list $f $node_real $node_imaginary $replica_real $replica_imaginary \
+        $weak_real $weak_imaginary [expr {hypot($node_real, $node_imaginary)}]]
+}
+write_file servo_loops.txt {frequency t_node t_node t_replica t_replica t_weak t_weak mag_node} $rows
+
+# Write the loop gains again without wr_singlescale, so the scale repeats
+set multiscale [lmap row [lrange $rows 0 4] {
+    list {*}[lrange $row 0 2] [lindex $row 0] {*}[lrange $row 5 6]
+}]
+write_file servo_multiscale.txt {frequency t_node t_node frequency t_weak t_weak} $multiscale

@@ -115,6 +115,8 @@ foreach {column units pmirror pcascode h pgate drain nmirror ncascode g ngate pn
         {"W=2 L=1 units,\ngain 4 by four units" "4 units, same as M30"}
     15 4 M23 M24 h4 e2 o_sn M33 M34 g3 f1
         {"same as M21" "4 units, same as M18"} {"same as M35" "4 units, same as M30"}
+    16 1 M41 M42 h7 e1 o_rep M43 M44 g5 f2
+        {"unit replica of o_sp\nfor the balance servo" "same as M18"} {"same as M29" "same as M30"}
 } {
     set x [expr {[lead $column] - 20}]
     set range [expr {$units > 1 ? "\[[expr {$units - 1}]:0\]" : ""}]
@@ -137,44 +139,42 @@ wire M26.d [diode M29 M30.d 60]
 wire M28.d [diode M31 M32.d 60]
 wire M22.d M36.d
 wire M24.d M34.d
-gates -900 M17.g M25.g M21.g
+wire M42.d M44.d
+gates -900 M17.g M25.g M21.g M41.g
 gates -920 M19.g M27.g M23.g
-gates -60 M31.g M35.g
+gates -60 M31.g M35.g M43.g
 gates -40 M29.g M33.g
-gates -780 M18.g M20.g M26.g M28.g M22.g M24.g
+gates -780 M18.g M20.g M26.g M28.g M22.g M24.g M42.g
 wire {2400 -780} {2940 -780}
-gates -225 M30.g M32.g M34.g M36.g
+gates -225 M30.g M32.g M34.g M36.g M44.g
 wire {2700 -225} {3540 -225}
 foreach point {{3000 -600} {3300 -600} {3600 -450} {3900 -450}} {
     name $point
 }
 
-# sensor ports
-wire {4200 -550} {4700 -550}
-port opin {4700 -550} right
-wire {4500 -500} {4700 -500}
-port opin {4700 -500} right
+# sensor ports, the replica and the two sensor diodes for the balance trim
+wire {4200 -550} {5100 -550}
+port opin {5100 -550} right
+wire {4500 -500} {5100 -500}
+port opin {5100 -500} right
+wire {4800 -450} {5100 -450}
+port opin {5100 -450} right
+wire [list [x [schgen::out M41.g 20]] -900] {5100 -900}
+port iopin {5100 -900} right
+wire [list [x [schgen::out M23.g 20]] -920] {5100 -920}
+port iopin {5100 -920} right
 
 # supplies
-rail vdda $vdd_y 0 4700
-rail vssa $vss_y 0 4700
-foreach device {M4 M5 M6 M7 M8 M9 M38 M39 M17 M19 M21 M23 M25 M27} {
+rail vdda $vdd_y 0 5100
+rail vssa $vss_y 0 5100
+foreach device {M4 M5 M6 M7 M8 M9 M38 M39 M17 M19 M21 M23 M25 M27 M41} {
     tap $device.s $vdd_y
 }
-foreach device {M3 M10 M11 M12 M13 M37 M40 M16 M29 M31 M33 M35} {
+foreach device {M3 M10 M11 M12 M13 M37 M40 M16 M29 M31 M33 M35 M43} {
     tap $device.s $vss_y
-}
-
-# estimated wire loads of the ring mirror nodes, equal on both sides
-set row 0
-foreach net {d1 d2 n1 n2} {
-    wire_cap cw_$net [expr {4900 + 150 * $row}] -250 [list $net vssa] 5f
-    stub cw_$net.p 20
-    stub cw_$net.m 20
-    incr row
 }
 
 finish [outdir] taphase_ota \
     {{vdda inout} {vssa inout} {inp in} {inn in} {nbias in} {sbias in}} \
-    {{o_fb out} {o_next out} {o_sp out} {o_sn out}} \
-    {vdda vssa inp inn nbias sbias o_fb o_next o_sp o_sn}
+    {{o_fb out} {o_next out} {o_sp out} {o_sn out} {o_rep out} {e1 inout} {e2 inout}} \
+    {vdda vssa inp inn nbias sbias o_fb o_next o_sp o_sn o_rep e1 e2}

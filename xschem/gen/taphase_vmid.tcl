@@ -8,7 +8,7 @@ set long_l 170.9
 set short_l 18.0
 set legs {b0 b1 b2 s0 s1 s2 s3 s4 s5}
 
-begin taphase_vmid taphase_vmid.tcl "vmid = vdda / 2, vkick = vmid + vdda * 9k / 180k"
+begin taphase_vmid taphase_vmid.tcl "vmid = vpin = vdda / 2, vkick = vmid + vdda * 9k / 180k"
 
 # divider, the top and bottom halves hold the same long and short segment
 res RT 400 -420 {vdda vkick vssa} $long_l res_high_po_0p69 "81k: same segment as RB"
@@ -33,35 +33,53 @@ foreach cap {CM1 CM2 cw_vmid} {
     wire $cap.p [list [x $cap.p] -240]
 }
 
-# bias legs, each stepping down to its pin on the right
+# pin reference: its own divider, so the pin and replica DC never moves the ring's vmid
+res RPT -400 -420 {vdda vpin vssa} [expr {$long_l + $short_l}] res_high_po_0p69 \
+    "90k: same as RT + RK;\nthe sensor servos hold\nthe pin current at zero"
+res RPB -400 -60 {vpin vssa vssa} [expr {$long_l + $short_l}] res_high_po_0p69 "90k: same as RPT"
+wire RPT.m {-400 -240} RPB.p
+set x -600
+foreach cap {CP1 CP2} {
+    mim $cap $x -100 {vpin vssa} 30 30 "1.8 pF vpin\ndecoupling"
+    wire $cap.p [list $x -240] {-400 -240}
+    incr x -200
+}
+label {-400 -240} right
+
+# bias legs, each stepping down to its pin on the right: b legs on vmid, sensor pins on vpin
 set index 0
 foreach net $legs {
     set leg RL$index
-    set x [expr {1240 + 200 * ([llength $legs] - 1 - $index)}]
+    set x [expr {1240 + 200 * $index}]
+    set y [expr {-60 + 40 * ([llength $legs] - 1 - $index)}]
     set note [expr {$index == 0 ? "150k leg, narrow\nfor area" : "same as RL0"}]
-    res $leg $x -150 [list vmid $net vssa] 150 res_high_po_0p35 $note
-    wire $leg.p [list $x -240]
-    wire $leg.m [list $x [expr {-60 + 40 * $index}]] [list 3000 [expr {-60 + 40 * $index}]]
-    port iopin [list 3000 [expr {-60 + 40 * $index}]] right
+    set top [expr {$index < 3 ? "vmid" : "vpin"}]
+    res $leg $x -150 [list $top $net vssa] 150 res_high_po_0p35 $note
+    wire $leg.p [list $x [expr {$index < 3 ? -240 : -200}]]
+    wire $leg.m [list $x $y] [list 3000 $y]
+    port iopin [list 3000 $y] right
     incr index
 }
 
 # ports and supplies
 wire {400 -240} {3000 -240}
 port opin {3000 -240} right
+wire {1840 -200} {3000 -200}
+port opin {3000 -200} right
 wire {400 -360} {3000 -360}
 port opin {3000 -360} right
-rail vdda -520 0 3000
-rail vssa 340 0 3000
+rail vdda -520 -900 3000
+rail vssa 340 -900 3000
 tap RT.p -520
-foreach pin {RB.m CK.m CM1.m CM2.m cw_vmid.m} {
+tap RPT.p -520
+foreach pin {RB.m RPB.m CK.m CM1.m CM2.m CP1.m CP2.m cw_vmid.m} {
     tap $pin 340
 }
 
-set right {{vmid out} {vkick out}}
+set right {{vmid out} {vpin out} {vkick out}}
 foreach net [lrange $legs 3 end] {
     lappend right [list $net inout]
 }
 finish [outdir] taphase_vmid \
     {{vdda inout} {vssa inout} {b0 inout} {b1 inout} {b2 inout}} $right \
-    [concat {vdda vssa vmid vkick} $legs]
+    [concat {vdda vssa vmid vpin vkick} $legs]

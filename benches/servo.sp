@@ -1,0 +1,80 @@
+taphase servo bench: a-node and sensor balance servo loops, broken at their integrator inputs
+.include spice/taphase_stage.spice
+
+* supply and PTAT reference current
+vdd vdda 0 {vdd}
+bref vdda iref_source I = 10u*(temper+273.15)/300.15
+rref_out vdda iref_source 20meg
+rref_series iref_source iref 1k
+ven en 0 {vdd}
+ven_b enb 0 0
+
+* bias DAC at code 64, references and their legs
+vcode6 code6 0 {vdd}
+vcode5 code5 0 0
+vcode4 code4 0 0
+vcode3 code3 0 0
+vcode2 code2 0 0
+vcode1 code1 0 0
+vcode0 code0 0 0
+xdac vdda 0 iref code6 code5 code4 code3 code2 code1 code0 nbias bias_comp sbias taphase_dac
+xvmid vdda 0 vmid vpin vkick b0 b1 b2 p0 p1 p2 n0 n1 n2 taphase_vmid
+
+* the ring as in the core, with its comparator and dummies
+xstage0 vdda 0 a0 b0 nbias sbias a1 p0 n0 vmid b0 r0 e1_0 e2_0 taphase_stage
+xstage1 vdda 0 a1 b1 nbias sbias a2 p2 n2 vmid b1 r1 e1_1 e2_1 taphase_stage
+xstage2 vdda 0 a2 b2 nbias sbias a0 p1 n1 vmid b2 r2 e1_2 e2_2 taphase_stage
+xcomp vdda 0 a0 b0 bias_comp clk taphase_comp
+xcomp_dummy1 vdda 0 a1 b1 bias_comp dummy1 taphase_comp
+xcomp_dummy2 vdda 0 a2 b2 bias_comp dummy2 taphase_comp
+vsense_n0 n0 0 0.9
+vsense_n1 n1 0 0.9
+vsense_n2 n2 0 0.9
+csense0 p0 0 1p
+csense1 p1 0 1p
+csense2 p2 0 1p
+
+* sensor replicas into vpin
+xrrep0 r0 vpin 0 sky130_fd_pr__res_high_po_0p35 L=108 mult=1
+xrrep1 r1 vpin 0 sky130_fd_pr__res_high_po_0p35 L=108 mult=1
+xrrep2 r2 vpin 0 sky130_fd_pr__res_high_po_0p35 L=108 mult=1
+xcrep0 r0 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xcrep1 r1 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xcrep2 r2 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+
+* Stage 0's two servos sense through DC-closed, AC-open breaks on both integrator inputs: the
+* inductors hold the operating point, the capacitors inject the test signal on the sensed input and
+* hold the reference input still. The reference is broken too because the b legs move vmid with the
+* ring's common mode, which would close a second loop around the integrator.
+xservo0 vdda 0 en enb sbias vmid vmid_sense a0_sense a0 taphase_servo
+lbreak_a a0 a0_sense 1e3
+cinject_a a0_sense inject_a 1e3
+vinject_a inject_a 0 dc 0 ac 1
+lbreak_am vmid vmid_sense 1e3
+chold_am vmid_sense 0 1e3
+xbalance0 vdda 0 en enb sbias vmid r0_sense vpin_sense e1_0 e2_0 taphase_balance
+lbreak_r r0 r0_sense 1e3
+cinject_r r0_sense inject_r 1e3
+vinject_r inject_r 0 dc 0 ac 1
+lbreak_rp vpin vpin_sense 1e3
+chold_rp vpin_sense 0 1e3
+xservo1 vdda 0 en enb sbias vmid vmid a1 a1 taphase_servo
+xservo2 vdda 0 en enb sbias vmid vmid a2 a2 taphase_servo
+xbalance1 vdda 0 en enb sbias vmid r1 vpin e1_1 e2_1 taphase_balance
+xbalance2 vdda 0 en enb sbias vmid r2 vpin e1_2 e2_2 taphase_balance
+
+.control
+* each loop alone: the other injection is shorted for AC
+alter vinject_r ac = 0
+ac dec 40 1k 100meg
+let a_servo_gain = -(v(a0) - v(vmid))/v(a0_sense)
+set wr_singlescale
+set wr_vecnames
+wrdata servo_a.dat a_servo_gain
+alter vinject_a ac = 0
+alter vinject_r ac = 1
+ac dec 40 1k 100meg
+let balance_gain = -(v(r0) - v(vpin))/v(r0_sense)
+wrdata servo_balance.dat balance_gain
+.endc
+.end

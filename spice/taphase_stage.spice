@@ -1,0 +1,16 @@
+* taphase ring stage
+
+* inn is a port of its own so that a bench can break the follower loop. In the ring it is tied to b.
+.subckt taphase_stage vdda vssa a b nbias sbias o_next o_sp o_sn vmid inn o_rep e1 e2
+xota vdda vssa a inn nbias sbias b o_next o_sp o_sn o_rep e1 e2 taphase_ota
+
+* a-node load to vmid, k about 0.17 at tt
+xgl vdda vssa a vmid nbias taphase_gl
+
+* C2 carries 1642 fF at tt with its extracted wiring, what 28.4 um and 10 fF of estimated wire gave
+* on the schematic. C1 holds the sensor peak near 18.6 uA at tt on the extracted stage with the a-node
+* servo's load: at 15.58 um (554 fF with wiring, the first version's C2/C1) it gave 14.1 uA.
+* The sides are as drawn and must equal the layout's.
+xc1 a vssa sky130_fd_pr__cap_mim_m3_1 W=15.2 L=15.2 MF=1
+xc2 b vssa sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 MF=1
+.ends

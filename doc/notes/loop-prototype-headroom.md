@@ -18,15 +18,21 @@ The osc bench at tt (3 us, code 64) did not settle:
 | loop control against vmid | -140 mV (aux nearly off) |
 | a0 - b0 | 159 mV peak to peak at 0.3 us, 67 mV at 2.9 us |
 
-The sensor mirror units carried 1.75 times their old current, so the PMOS copies left their
-wide-swing cascode range and sourced more than the NMOS copies sank. Every pin then carried a DC
-excess of about 2 uA, and the six 150 kOhm legs pulled vmid up by 190 mV. The same excess reached both
-rectifier inputs with one sign, so the detector read the amplitude low and the loop turned the aux off.
-The clipped pins made the THD.
+The first reading was that the sensor mirror units, at 1.75 times their old current, left their
+cascode range. Scaling every sensor mirror and cascode width with the tail (W=7 and W=3.5 for 14 units)
+did not help: the pins still sat at 1.44 V. Neither did going back to the old sensor stage (8 units,
+W=4 and W=2) with the loops in place (pins at 1.47 V). Two faults in the prototype caused it.
 
-The fix is to keep the mirror units at their old current density when the tail grows: scale every
-sensor mirror and cascode unit width with the tail (W=7 and W=3.5 for 14 units), so the cascode bias
-still fits. That run has not been made yet. The loops, the servos and the new cells stay in
-`signoff/pending` until the osc bench settles with them at every corner.
+- The sensor servo sourced its trim current into one sensor diode node. When the pair switches hard,
+  that diode carries nothing for half the cycle and cannot take a sourced current, so the node ran up
+  and the trim acted only part of the time. The servo then wound up, and through the pin legs the pins
+  pulled vmid with them, which moved every reference in the ring.
+- The detector's rectifier nodes had no clamp. Each swung about 1 V every half cycle on about 130 fF
+  with a few microamps, so it took most of a cycle to slew and the detector read far below the real
+  amplitude. The loop turned the aux off.
 
-The figures come from one scratch ngspice run of the prototype at tt, which is not kept under runs/.
+The servo fix is in doc/notes/servo-vmid-coupling.md. The detector needs a rectifier whose input node
+stays within a few tens of millivolts (a common-gate class-B input); that is not built yet, so the
+amplitude loops stay in signoff/pending.
+
+The figures come from scratch ngspice runs of the prototype at tt, which are not kept under runs/.

@@ -21,6 +21,46 @@ Every osc case has the columns `time i(vsense0) i(vsense1) i(vsense2) v(en) v(io
 | `osc_startup.txt` | 0.5 to 1.5 ns | envelope 1 - exp(-(t - 100 ns) / 0.3 us) | start-up 0.691 us |
 | `osc_short.txt` | 1 ns | as `osc_ideal.txt`, 0.8 us long | passes |
 
+## Ring, DC and clock case
+
+`osc_loops.txt` is `osc_ideal.txt` cut to 1 us and extended by the columns that the ring, DC, clock and loop control figures read. The time step is 1 ns.
+
+| Column | Waveform |
+|--------|----------|
+| `v(xdut.a0)`, `v(xdut.b0)` | their difference is 5 mV + 80 mV sin(x) + 2 mV sin(2x) + 3 mV sin(3x) |
+| `v(xdut.a0)`, `v(xdut.a1)`, `v(xdut.a2)` | 5, 3 and -7 mV from vmid on average |
+| `v(xdut.vmid)` | 0.9 V with 1 mV at 2 f |
+| `v(clk_osc)` | 0 to 1.8 V clock at 20 MHz |
+| `v(clk_fast)` | the same clock at 20.1 MHz |
+| `v(clk_stuck)` | 0 V throughout |
+| `v(clk_stop)` | the 20 MHz clock up to 0.7 us, then 0 V |
+| `v(xdut.vagc0)`, `v(xdut.vagc2)` | 0.6 V, and 0.75 V with 10 mV at 2 f (there is no `v(xdut.vagc1)`) |
+
+The expected figures are ring_thd_dbc -26.92 dBc, a_dc_err_mv 7, pin_dc_err_mv 100 (the pins sit at 0.8, 0.9 and 1.0 V), clk_err_pct 0 (0.5 with `v(clk_fast)`), vagc0_v 0.6 and vagc2_v 0.75. The linear interpolation between 1 ns samples lowers the harmonics slightly, so ring_thd_dbc reads about 0.07 dB low. `v(clk_stuck)` and `v(clk_stop)` must fail the measurement.
+
+## Amplitude loop cases
+
+Every agc case holds 20 uA currents at 20 MHz and 0, 120 and 240 degrees for 4.8 us, with reference steps at 0.8 us and 2.8 us. An amplitude that steps rises by 10 % at the first step and returns at the second, with the shape given.
+
+| File | Time step | Currents | Expected result |
+|------|-----------|----------|-----------------|
+| `agc_approach.txt` | 1 ns | i(vsense0) steps with a time constant of 0.2 us, i(vsense1) jumps by 8 % at each step (up, then down) and returns with 0.25 us, i(vsense2) is held | overshoot 0, settling 0.520 us from i(vsense1) (0.25 us ln 8), i(vsense0) settling 0.441 us and 0.461 us |
+| `agc_overshoot.txt` | 0.5 to 1.5 ns | i(vsense2) ramps over 0.1 us to 25 % beyond its step, holds there for 0.2 us and returns to the step with 0.15 us, the others are held | overshoot 25 %, settling 0.437 us (0.3 us + 0.15 us ln 2.5) with -stage 2 |
+| `agc_faults.txt` | 2 ns | i(vsense0) steps as in `agc_approach.txt`, i(vsense1) and i(vsense2) are held, i(dropout) is zero from 2.0 to 2.3 us and i(stopped) from 4.0 us | i(dropout) and i(stopped) each fail the measurement |
+
+## Loop gain cases
+
+`servo_loops.txt` holds loop gains from 1 kHz to 100 MHz, 50 points a decade, as `wrdata` writes complex vectors (two adjacent columns of one name, the real part first).
+
+| Column | Loop gain | Expected result |
+|--------|-----------|-----------------|
+| `t_node` | (400 kHz / jf) / (1 + jf / 1 MHz) | crossing at 374.583 kHz, where f^2 = (1 MHz)^2 (sqrt(1 + 4 * 0.4^2) - 1) / 2, margin 90 - atan(f / 1 MHz) = 69.465 degrees |
+| `t_replica` | (487.5 kHz / jf) / (1 + jf / 100 kHz)^2 | crossing at 150 kHz, margin 90 - 2 atan(1.5) = -22.620 degrees |
+| `t_weak` | 0.5 / (1 + jf / 100 kHz) | never crosses, fails |
+| `mag_node` | \|t_node\| as a real column | fails as a loop gain |
+
+`servo_multiscale.txt` holds the first rows of `t_node` and `t_weak` with the frequency written before each, as `wrdata` does without `wr_singlescale`. It must fail.
+
 ## Failing cases
 
 Each of these must make the measurement fail with no figures printed.
