@@ -3,7 +3,7 @@
 SWEEP_JOBS ?= 6
 SWEEP_OUT ?= runs
 SWEEP_ARGS ?=
-CROSSINGS_BENCHES ?= ota kick osc range
+CROSSINGS_BENCHES ?= ota kick servo range
 
 .PHONY: spread critical codes crossings
 spread critical codes: netlist

@@ -827,7 +827,7 @@ proc run_crossings {options} {
     }
 
     write_record crossings "taphase at the crossing corners" \
-        [list "The shortest bench of each block runs once at the corners that cross the specification's ranges, outside CI: the slow process at the high supply and 85 C, the fast process at the low supply and -20 C, and the resistors and MIM capacitors at the opposite extreme of the transistors. The corners are those of $crossings_config, which adds them to the sign-off configuration, and every run is a `signoff sim` on the schematic netlists with the mismatch rows left out. Each figure is listed as signoff printed it, beside every row that judges it and the verdict of signoff. The rows that hold at the typical corner alone ([join $typical_rows {, }]) are not applied here."] \
+        [list "The shortest bench of each block runs once at the corners that cross the specification's ranges, outside CI: the slow process at the high supply and 85 C, the fast process at the low supply and -20 C, and the resistors and MIM capacitors at the opposite extreme of the transistors. The corners are those of $crossings_config, which adds them to the sign-off configuration, and every run is a `signoff sim` with the mismatch rows left out, on the netlists that sign-off uses (the drawn stage as extracted, the other cells as schematics). Each figure is listed as signoff printed it, beside every row that judges it and the verdict of signoff. The rows that hold at the typical corner alone ([join $typical_rows {, }]) are not applied here."] \
         [list \
             Results [list [sweep::table {Bench Corner Figure Value Row Limit Status} $results]] \
             "Rows not met" [list $missed_text]] \

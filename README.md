@@ -31,40 +31,49 @@ stages as Magic extracts the drawn stage (capacitance only); the other cells and
 stages are schematic netlists with estimated wire loads.
 
 <!-- results begin: written by flow/results_table.tcl from the spec/table.md of signoff run -->
-Figures of `signoff run signoff/taphase.toml` at commit 81e203f, 2026-12-24 05:12 UTC. Every figure comes from the schematic netlists (no layout is extracted yet).
+Figures of `signoff run signoff/taphase.toml` at commit 475a448 (with uncommitted changes), 2026-12-24 18:36 UTC. The ring stages are extracted from their Magic layout (capacitance only); the other cells are schematic netlists.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Start-up: enable to 90% of final amplitude, every corner, extracted core | at most 2 | 0.29182 | us | ss_hot | 0.15365 | 0.29182 | met on the schematic |
-| Worst phase spacing error from 120 degrees, every corner | at most 2 | 0.00023051 | deg | ss_cold | 5.6243e-05 | 0.00023051 | met on the schematic |
+| Start-up: enable to 90% of final amplitude, every corner, extracted core | at most 2 | 0.37685 | us | ss_hot | 0.24503 | 0.37685 | met on the schematic |
+| Worst phase spacing error from 120 degrees, every corner | at most 2 | 0.010857 | deg | ss_cold | 0.0042087 | 0.010857 | met on the schematic |
 | Worst phase spacing error from 120 degrees, over mismatch | at most 2 |  | deg |  |  |  | not measured |
 | Worst sensor peak current from the mean of the three, over mismatch | at most 5 |  | % |  |  |  | not measured |
-| Worst THD of the three sensor currents, every corner, extracted core | at most -26 | -24.375 | dBc | ff_hot | -29.302 | -24.375 | missed on the schematic |
-| Frequency at the lowest code (code range reaches 17 MHz), every corner | at most 17 | 13.876 | MHz | ff_hot | 9.9017 | 13.876 | met on the schematic |
-| Frequency at the highest code (code range reaches 23 MHz), every corner | at least 23 | 23.336 | MHz | ss_cold | 23.336 | 32.55 | met on the schematic |
+| Worst THD of the three sensor currents, every corner, extracted core | at most -26 | -26.021 | dBc | ff_hot | -29.259 | -26.021 | met on the schematic |
+| Frequency at the lowest code (code range reaches 17 MHz), every corner | at most 17 | 13.764 | MHz | ff_hot | 9.5864 | 13.764 | met on the schematic |
+| Frequency at the highest code (code range reaches 23 MHz), every corner | at least 23 | 22.746 | MHz | ss_cold | 22.746 | 31.983 | missed on the schematic |
 | After calibration, frequency error from 20 MHz on the model, every corner | at most 1 |  | % |  |  |  | not measured |
-| At the calibrated code, transistor frequency error from 20 MHz, every corner | at most 4 | 0.32742 | % | ff_hot | 0.065207 | 0.32742 | met on the schematic |
-| Largest frequency step between adjacent codes near 20 MHz, every corner | at most 1 | 0.77488 | % | ff_hot | 0.53697 | 0.77488 | met on the schematic |
+| At the calibrated code, transistor frequency error from 20 MHz, every corner | at most 4 | 0.30266 | % | ff_hot | 0.0077506 | 0.30266 | met on the schematic |
+| Largest frequency step between adjacent codes near 20 MHz, every corner | at most 1 | 0.81095 | % | ff_hot | 0.50776 | 0.81095 | met on the schematic |
 | Comparator edges counted in one calibration window near 20 MHz | at least 256 |  | counts |  |  |  | not measured |
-| Analog supply power after calibration, typical | at most 3 | 0.66203 | mW | tt | 0.66203 | 0.66203 | met on the schematic |
+| Analog supply power after calibration, typical | at most 3 | 0.78859 | mW | tt | 0.78859 | 0.78859 | met on the schematic |
 | Model against transistors on frequency at the calibrated code, every corner | at most 3 |  | % |  |  |  | not measured |
-| Mean peak of the three sensor currents, typical | at least 18, at most 22 | 19.977 | uA | tt | 19.977 | 19.977 | met on the schematic |
-| Mean peak of the three sensor currents, every corner | at least 15, at most 25 | 26.264 | uA | ff_hot | 13.91 | 26.264 | missed on the schematic |
-| Phase margin of each OTA's follower loop onto its C2 node, every corner | at least 60 | 89.618 | deg | ff_hot | 89.618 | 90.458 | met on the schematic |
+| Mean peak of the three sensor currents, typical | at least 18, at most 22 | 18.574 | uA | tt | 18.574 | 18.574 | met on the schematic |
+| Mean peak of the three sensor currents, every corner | at least 15, at most 25 | 13.298 | uA | ss_cold | 13.298 | 23.579 | missed on the schematic |
+| Phase margin of each OTA's follower loop onto its C2 node, every corner | at least 60 | 90.237 | deg | ff_hot | 90.237 | 91.044 | met on the schematic |
 | Failed checks of the calibration logic's self-checking bench | at most 0 |  | failures |  |  |  | not measured |
 | Outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
 | Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
-| Stretch: worst THD of the sensor currents, every corner | at most -35 | -24.375 | dBc | ff_hot | -29.302 | -24.375 | missed on the schematic (stretch) |
-| Stretch: worst phase spacing error, every corner | at most 1 | 0.00023051 | deg | ss_cold | 5.6243e-05 | 0.00023051 | met on the schematic (stretch) |
+| Stretch: worst THD of the sensor currents, every corner | at most -35 | -26.021 | dBc | ff_hot | -29.259 | -26.021 | missed on the schematic (stretch) |
+| Stretch: worst phase spacing error, every corner | at most 1 | 0.010857 | deg | ss_cold | 0.0042087 | 0.010857 | met on the schematic (stretch) |
 | Stretch: worst phase spacing error, over mismatch | at most 1 |  | deg |  |  |  | not measured (stretch) |
-| Ring: a0 - b0 peak to peak over the last microsecond, every corner | at least 20 | 114.71 | mV | ss_cold | 114.71 | 217.24 | met on the schematic |
-| Kick: a0 - b0 at the end of en low, every corner | at least 60 | 82.5 | mV | ss_hot | 82.5 | 97.521 | met on the schematic |
-| Kick: worst of b0, a1, b1, a2, b2 from vmid at the end of en low, every corner | at most 5 | 0.0016887 | mV | ss_cold | 5.7355e-05 | 0.0016887 | met on the schematic |
-| Kick: worst sensor pin from vmid while en is low, every corner | at most 20 | 0.019859 | mV | ff_hot | 0.0026483 | 0.019859 | met on the schematic |
-| Mean sensor peak at code 0, every corner: the sensor current must not follow the code | at least 15, at most 25 | 11.972 | uA | ss_cold | 11.972 | 25.785 | missed on the schematic |
-| Mean sensor peak at code 127, every corner: the sensor current must not follow the code | at least 15, at most 25 | 25.783 | uA | ff_hot | 14.517 | 25.783 | missed on the schematic |
+| Ring: a0 - b0 peak to peak over the last microsecond, every corner | at least 20 | 122.56 | mV | ss_cold | 122.56 | 210.88 | met on the schematic |
+| Kick: a0 - b0 at the end of en low, every corner | at least 60 | 84.885 | mV | ss_hot | 84.885 | 95.172 | met on the schematic |
+| Kick: worst of b0, a1, b1, a2, b2 from vmid at the end of en low, every corner | at most 5 | 0.0011851 | mV | ss_cold | 8.9842e-05 | 0.0011851 | met on the schematic |
+| Kick: worst sensor pin from vmid while en is low, every corner | at most 20 | 23.839 | mV | ss_hot | 0.0056128 | 23.839 | missed on the schematic |
+| Mean sensor peak at code 0, every corner: the sensor current must not follow the code | at least 15, at most 25 | 12.696 | uA | ss_cold | 12.696 | 24.056 | missed on the schematic |
+| Mean sensor peak at code 127, every corner: the sensor current must not follow the code | at least 15, at most 25 | 12.936 | uA | ss_cold | 12.936 | 22.443 | missed on the schematic |
+| Worst a node's average from vmid, every corner | at most 20 | 7.8368 | mV | ss_hot | 3.6327 | 7.8368 | met on the schematic |
+| Worst a node's average from vmid, over mismatch | at most 20 |  | mV |  |  |  | not measured |
+| Worst sensor pin's average from vmid, every corner | at most 60 | 82.591 | mV | ss_hot | 12.934 | 82.591 | missed on the schematic |
+| Worst sensor pin's average from vmid, over mismatch | at most 60 |  | mV |  |  |  | not measured |
+| clk_osc frequency from the sensor currents' frequency, over mismatch | at most 0.5 |  | % |  |  |  | not measured |
+| Phase margin of the a-node servo loop, every corner | at least 60 | 83.628 | deg | ff_cold | 83.628 | 88.269 | met on the schematic |
+| Unity-gain frequency of the a-node servo loop, at most f0/50, every corner | at most 400 | 326.68 | kHz | ff_cold | 143.89 | 326.68 | met on the schematic |
+| Phase margin of the sensor balance servo loop, every corner | at least 60 | 65.101 | deg | tt | 65.101 | 67.076 | met on the schematic |
+| Unity-gain frequency of the sensor balance servo loop, at most f0/50, every corner | at most 400 | 340.99 | kHz | ff_cold | 202.82 | 340.99 | met on the schematic |
 <!-- results end -->
 
 ## Running it
@@ -82,7 +91,7 @@ You need the tools of the machine image: ngspice 45, xschem, tclsh with tcllib, 
 | `make layout` | draws the ring stage with Magic into `build/layout/` (`make layout-plot` redraws `doc/stage_layout.png`) |
 | `make schematics` | rewrites the generated schematics from `xschem/gen/` |
 | `make spread`, `make critical`, `make codes` | the recorded sweeps of `sweeps/`, written to `runs/` from a commit only (`SWEEP_OUT=folder` writes elsewhere) |
-| `make crossings` | runs the benches of `CROSSINGS_BENCHES` (ota kick osc range) at the crossing corners of `sweeps/crossings.toml` and writes `runs/crossings.md` |
+| `make crossings` | runs the benches of `CROSSINGS_BENCHES` (ota kick servo range) at the crossing corners of `sweeps/crossings.toml` and writes `runs/crossings.md` |
 | `make table` | writes the results table above from the last sign-off run |
 
 ![Sensor currents at tt](doc/osc_tt.png)
@@ -169,6 +178,7 @@ wires a mirror output of the drawn stage to the wrong net and must fail lvs.
 `make test` runs the 119 tcltest cases, checks that the committed schematics are what their scripts
 write, netlists the cells, draws the stage (`make layout`) and runs `signoff run` whole on
 `signoff/taphase.toml` (the five corners, 30 mismatch samples of osc, and the planted fault) and on
-`signoff/taphase_stage.toml` (DRC, LVS and the stage row). In the clean-clone `.ci/run` of commit 2687f28 it took
-1404 s (23 minutes) on 8 cores; one osc run at tt takes about 3.5 minutes of one core. CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`; `SIGNOFF OPEN` passes
+`signoff/taphase_stage.toml` (DRC, LVS and the stage row). The whole `signoff run` of commit 475a448 took about
+63 minutes on 8 cores (the extracted stages and the servos made each osc run about 7 minutes of one
+core); the aim is 30 minutes, and `signoff/pending` lists the time as open. CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`; `SIGNOFF OPEN` passes
 and means that every failing item is listed in `signoff/pending`.
