@@ -335,3 +335,81 @@ ones put the pins 61 to 610 mV from vmid and the a nodes up to 138 mV from vmid.
 Checked and found harmless by the review: vpin against vmid (1.9 mV sigma), the b-leg path through
 vmid (no DC loop gain), the servos' phase shift at f0 (0.05 degree), switch injection (about 1 mV),
 and power (about 0.73 mW in total).
+
+Review of a balance servo on the sensing pin (not adopted)
+----------------------------------------------------------
+
+The servo controls of eight mismatch samples showed the balance trims at their limit and the pins
+far from vmid where the replica was nulled (doc/notes/servo-mismatch.md). The change under review
+sensed each p pin through 137 kOhm and a MIM against vmid and steered the sensor diodes with a wider
+trim. One reviewer who had no part in it read the specification, the plan and a description of the
+change, and ran single ngspice decks of the schematic at code 64 in a scratch folder (a partial run
+of 24 mismatch samples, a DC sweep of the trims, an electrode sweep of the servo bench, and the
+integrator cell alone). The change was not adopted: its DC settled too slowly for the osc window
+(the note gives the figures), and rows 35 and 37 below stand against it as well. The rows are kept
+because the same questions come back with any pin servo.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 35
+     - The pin DC settles over several microseconds. In a tt run to 8 us a pin went from -150 mV to
+       +52 mV at 2.4 us, was at +40 mV at 3 us and at +5 mV only at 7 us; 6 of 17 running samples
+       read 65 to 96 mV in the osc window. The integrator's gm/C is about 0.19 per us, and while
+       vmid and the ring settle it needs a standing input error to follow them.
+     - serious
+     - Not adopted. A pin servo would return CS and its preset to vmid, and be preset near its
+       last value.
+     - ``pin_dc`` and ``pin_dc_mismatch`` (osc); a pin-DC case at 8 us would show the tail
+   * - 36
+     - Trimming at the sensor diodes puts minus a quarter of the copy error on the unit replica
+       that the amplitude detector and the comparator are to read: 0.1 to 1 uA on a 5 uA peak,
+       up to about 30% on a half-wave detector (by calculation).
+     - serious
+     - Not adopted; the replica servo stays. A pin correction would act at the output copy.
+     - ``amp_mismatch`` once the amplitude loops land; a replica DC row with them
+   * - 37
+     - The pin filter was a second 137 kOhm branch from the pin, parallel to the pin leg, so the
+       electrode's share of the current falls from 0.88 to 0.82 (by calculation), and main_corners
+       at ss_cold loses its last margin.
+     - serious
+     - Not adopted. A pin sense would tap the leg (pin, R, tap with its MIM, R, vpin) or use a
+       filter of 1 MOhm or more.
+     - ``main_corners`` (osc at ss_cold)
+   * - 38
+     - The trim pairs run out of headroom: with gates near 0.9 V their tails sit at 26 to 144 mV,
+       in triode. A DC sweep gave the a-node trim +-2.3 uA at tt and +-1.6 uA at ss_cold, not the
+       intended +-4.4 uA; the partial run had a nodes 100, 59 and 48 mV from vmid.
+     - moderate
+     - Open: a trim pair of lower VGS (wider and shorter, or PMOS) so that the tail saturates,
+       sized for 3 sigma at ss_cold.
+     - ``a_node_dc_mismatch``; a DC trim-range case of the servo cell, to come
+   * - 39
+     - A pin servo's stability depends on the electrode: 1 pF gives 90.8 degrees at 257 kHz,
+       4.7 pF 63.9 degrees, 10 pF 50.3 degrees at 138 kHz.
+     - moderate
+     - Not adopted; with the replica servo the electrode is outside the loop.
+     - servo bench with an electrode sweep, if a pin servo comes back
+   * - 40
+     - The loop figures first quoted for the change were from an earlier version (balance unity gain
+       181 to 329 kHz and phase margin 89 to 92 degrees in the reviewer's run of the tree as it
+       then was).
+     - minor
+     - The note gives the figures of the last version tried, from its servo bench run.
+     - servo bench
+   * - 41
+     - Steering at the diodes also moves the iout_n DC (0.1 uA at tt into the 0.9 V ground), and
+       vpin follows the pins (0.82 to 0.87 V at ss_cold).
+     - minor
+     - None; no row judges iout_n today.
+     - osc, if the iout_n average is printed
+
+Checked and found harmless by the review: rectification of the 250 mV pin swing in the integrator
+(offset 1.2 mV with no swing, 1.0 mV at 280 mV, 0.0 mV at 800 mV, cell run with an ideal pin), and
+the preset's settling while en is low (0.32 us against a 2 us re-kick).
