@@ -14,7 +14,7 @@ vcode1 code_drive1 0 0
 vcode0 code_drive0 0 0
 
 .control
-save en iout_p0 iout_p1 iout_p2 i(vsense0) i(vsense1) i(vsense2) i(vsupply) xdut.a0 xdut.a1 xdut.a2 xdut.b0 xdut.vmid clk_osc
+save en iout_p0 iout_p1 iout_p2 i(vsense0) i(vsense1) i(vsense2) i(vsupply) xdut.a0 xdut.a1 xdut.a2 xdut.b0 xdut.vmid clk_osc xdut.vagc0 xdut.vagc1 xdut.vagc2
 tran 0.2n 4u
 let supply_ma = i(vsupply)*1e3
 meas tran supply_mean_ma avg supply_ma from=3u to=4u
@@ -26,6 +26,6 @@ let ring_swing_mv = 1e3*ring_pp
 print ring_swing_mv
 set wr_singlescale
 set wr_vecnames
-wrdata osc.dat i(vsense0) i(vsense1) i(vsense2) v(en) v(iout_p0) v(iout_p1) v(iout_p2) v(xdut.a0) v(xdut.a1) v(xdut.a2) v(xdut.b0) v(xdut.vmid) v(clk_osc)
+wrdata osc.dat i(vsense0) i(vsense1) i(vsense2) v(en) v(iout_p0) v(iout_p1) v(iout_p2) v(xdut.a0) v(xdut.a1) v(xdut.a2) v(xdut.b0) v(xdut.vmid) v(clk_osc) v(xdut.vagc0) v(xdut.vagc1) v(xdut.vagc2)
 .endc
 .end

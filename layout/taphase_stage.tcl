@@ -70,6 +70,7 @@ set devices {
 set rows {
     tails           nfet {gl_M5 ota_M3 ota_M16 ota_M3 ota_M16 ota_M3 ota_M16 ota_M3 ota_M16 gl_M6}
     tails_bias      nfet {ota_M16 ota_M3 ota_M16 ota_M3 ota_M37 ota_M40 ota_M3 ota_M16 ota_M3 ota_M16}
+    tails_sensor    nfet {ota_M16 ota_M16 ota_M16 ota_M16 ota_M16 ota_M16 ota_M16 ota_M16}
     sink            nfet {ota_M33 ota_M35 ota_M33 ota_M35 ota_M29 ota_M43 ota_M31 ota_M35 ota_M33 ota_M35 ota_M33}
     sink_cascode    nfet {ota_M34 ota_M36 ota_M34 ota_M36 ota_M30 ota_M44 ota_M32 ota_M36 ota_M34 ota_M36 ota_M34}
     sensor_pair     nfet {ota_M14 ota_M15 ota_M15 ota_M14}
@@ -89,7 +90,7 @@ set rows {
 # spice/taphase_stage.spice, or lvs fails.
 set capacitors {
     c2 {27.74 b vssa}
-    c1 {15.2 a vssa}
+    c1 {13.4 a vssa}
 }
 
 # Internal nets that join neighbouring rows get a metal 3 strap over the devices instead of a spine.

@@ -10,7 +10,7 @@ xdac vdda vssa iref code6 code5 code4 code3 code2 code1 code0 nbias bias_comp sb
 xvmid vdda vssa vmid vpin vkick b0 b1 b2 iout_p0 iout_p1 iout_p2 iout_n0 iout_n1 iout_n2 taphase_vmid
 
 xcore vdda vssa en nbias sbias vmid vpin vkick a0 a1 a2 b0 b1 b2
-+ iout_p0 iout_p1 iout_p2 iout_n0 iout_n1 iout_n2 taphase_core
++ iout_p0 iout_p1 iout_p2 iout_n0 iout_n1 iout_n2 vagc0 vagc1 vagc2 taphase_core
 
 * zero-crossing comparator on stage 0, in phase with iout_p0
 xcomp vdda vssa a0 b0 bias_comp clk_osc taphase_comp

@@ -1,13 +1,22 @@
 * taphase core: three-stage OTA-C ring
 
 .subckt taphase_core vdda vssa en nbias sbias vmid vpin vkick a0 a1 a2 b0 b1 b2
-+ iout_p0 iout_p1 iout_p2 iout_n0 iout_n1 iout_n2
++ iout_p0 iout_p1 iout_p2 iout_n0 iout_n1 iout_n2 vagc0 vagc1 vagc2
 
 * ring stages as drawn: o_next of each stage drives the next a node, inn closes its follower on b
 * Each stage leads the one before it by 120 degrees, so stage 2 carries phase 1.
 xstage0 vdda vssa a0 b0 nbias sbias a1 iout_p0 iout_n0 vmid b0 r0 e1_0 e2_0 taphase_stage
 xstage1 vdda vssa a1 b1 nbias sbias a2 iout_p2 iout_n2 vmid b1 r1 e1_1 e2_1 taphase_stage
 xstage2 vdda vssa a2 b2 nbias sbias a0 iout_p1 iout_n1 vmid b2 r2 e1_2 e2_2 taphase_stage
+
+* Amplitude loops. Aux k lowers the o_next gain of stage k; agc k reads the sensor of the node that
+* aux k feeds, so each loop sets one node's amplitude and the three do not fight.
+xaux0 vdda vssa nbias vagc0 vmid a0 b0 a1 taphase_aux
+xaux1 vdda vssa nbias vagc1 vmid a1 b1 a2 taphase_aux
+xaux2 vdda vssa nbias vagc2 vmid a2 b2 a0 taphase_aux
+xagc0 vdda vssa en enb sbias e1_1 e2_1 vkick vagc0 taphase_agc
+xagc1 vdda vssa en enb sbias e1_2 e2_2 vkick vagc1 taphase_agc
+xagc2 vdda vssa en enb sbias e1_0 e2_0 vkick vagc2 taphase_agc
 
 * a-node servos: each holds its a node's average at vmid against the o_next offset of the stage before
 xservo0 vdda vssa en enb sbias vmid vmid a0 a0 taphase_servo
@@ -24,9 +33,12 @@ xbalance2 vdda vssa en enb sbias vmid r2 vpin e1_2 e2_2 taphase_balance
 xrrep0 r0 vpin vssa sky130_fd_pr__res_high_po_0p35 L=108 mult=1
 xrrep1 r1 vpin vssa sky130_fd_pr__res_high_po_0p35 L=108 mult=1
 xrrep2 r2 vpin vssa sky130_fd_pr__res_high_po_0p35 L=108 mult=1
-xcrep0 r0 vssa sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcrep1 r1 vssa sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcrep2 r2 vssa sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+* The MIM returns to vpin like the resistor. vpin moves with the trim, because the p pin and
+* replica currents return into its divider, and with a grounded MIM the integrator saw that
+* movement as extra phase lag (about 15 degrees at ff_hot_rc_high).
+xcrep0 r0 vpin sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xcrep1 r1 vpin sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xcrep2 r2 vpin sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 
 * enable inverter, minimum size: it drives only the switch gates on enb
 xmen_p enb en vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

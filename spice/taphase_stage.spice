@@ -11,6 +11,6 @@ xgl vdda vssa a vmid nbias taphase_gl
 * on the schematic. C1 holds the sensor peak near 18.6 uA at tt on the extracted stage with the a-node
 * servo's load: at 15.58 um (554 fF with wiring, the first version's C2/C1) it gave 14.1 uA.
 * The sides are as drawn and must equal the layout's.
-xc1 a vssa sky130_fd_pr__cap_mim_m3_1 W=15.2 L=15.2 MF=1
+xc1 a vssa sky130_fd_pr__cap_mim_m3_1 W=13.4 L=13.4 MF=1
 xc2 b vssa sky130_fd_pr__cap_mim_m3_1 W=27.74 L=27.74 MF=1
 .ends

@@ -402,7 +402,7 @@ spiceprefix=X
 T {same as M14} 3290 -472 0 1 0.2 0.2 {}
 N 3300 -500 3240 -500 {lab=vssa}
 C {lab_pin.sym} 3240 -500 0 0 {name=l17 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 3130 -350 0 0 {name=M16[7:0]
+C {sky130_fd_pr/nfet_01v8.sym} 3130 -350 0 0 {name=M16[15:0]
 L=1
 W=1
 nf=1
@@ -416,8 +416,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {8 of the 9 sbias units:
-about 20 uA peak} 3160 -322 0 0 0.2 0.2 {}
+T {16 sbias units: a 5 uA replica peak
+keeps the pair near -40 dBc HD3} 3160 -322 0 0 0.2 0.2 {}
 N 3150 -350 3150 -320 {lab=vssa}
 N 3000 -470 3000 -430 {lab=stail}
 N 3000 -430 3300 -430 {lab=stail}

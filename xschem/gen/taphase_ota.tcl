@@ -90,7 +90,7 @@ name {2700 -650}
 # sensor pair and tail
 nmos M14 [expr {[lead 10] - 20}] $pair_y {e1 inp stail vssa} 20 0.5 "W=20: code-independent\ntail from sbias"
 nmos M15 [expr {[lead 11] + 20}] $pair_y {e2 inn stail vssa} 20 0.5 "same as M14" -flip
-nmos M16\[7:0\] 3130 $tail_y {stail sbias vssa vssa} 1 1 "8 of the 9 sbias units:\nabout 20 uA peak"
+nmos M16\[15:0\] 3130 $tail_y {stail sbias vssa vssa} 1 1 "16 sbias units: a 5 uA replica peak\nkeeps the pair near -40 dBc HD3"
 wire M14.s {3000 -430} {3300 -430} M15.s
 wire M16.d {3150 -430}
 name {3080 -430}
