@@ -24,9 +24,12 @@ xbalance2 vdda vssa en enb sbias vmid r2 vpin e1_2 e2_2 taphase_balance
 xrrep0 r0 vpin vssa sky130_fd_pr__res_high_po_0p35 L=108 mult=1
 xrrep1 r1 vpin vssa sky130_fd_pr__res_high_po_0p35 L=108 mult=1
 xrrep2 r2 vpin vssa sky130_fd_pr__res_high_po_0p35 L=108 mult=1
-xcrep0 r0 vssa sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcrep1 r1 vssa sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcrep2 r2 vssa sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+* The MIM returns to vpin like the resistor. vpin moves with the trim, because the p pin and
+* replica currents return into its divider, and with a grounded MIM the integrator saw that
+* movement as extra phase lag (about 15 degrees at ff_hot_rc_high).
+xcrep0 r0 vpin sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xcrep1 r1 vpin sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xcrep2 r2 vpin sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 
 * enable inverter, minimum size: it drives only the switch gates on enb
 xmen_p enb en vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -129,7 +129,7 @@ alone. The sensor peak then does not follow the calibration code.
 | taphase_balance | `xschem/taphase_balance.sch` | sensor balance servo: the same integrator on a 0.65 pF MIM, trim pair of +-2.2 uA sinking from the two sensor diodes |
 | taphase_vmid | `xschem/taphase_vmid.sch` | two matched res_high_po dividers with MIM decoupling: vmid and vkick = vmid + 90 mV for the ring and its three b legs, vpin for the six 150 kOhm pin legs |
 | taphase_stage | `spice/taphase_stage.spice`, `layout/taphase_stage.tcl` | one OTA, its a-node load, C1 and C2, drawn in Magic (common-centroid pairs, interdigitated mirrors with dummies) |
-| taphase_core | `spice/taphase_core.spice` | three stages, three a-node servos, three balance servos on the replicas (100 kOhm to vpin, 0.8 pF), six clamp gates, tail switches |
+| taphase_core | `spice/taphase_core.spice` | three stages, three a-node servos, three balance servos on the replicas (100 kOhm and 0.8 pF to vpin), six clamp gates, tail switches |
 | taphase | `spice/taphase.spice` | core, DAC, vmid, comparator and two dummy comparators |
 
 The schematics are written by the Tcl scripts in `xschem/gen/` (each schematic names its script), and
