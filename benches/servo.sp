@@ -38,9 +38,9 @@ csense2 p2 0 1p
 xrrep0 r0 vpin 0 sky130_fd_pr__res_high_po_0p35 L=108 mult=1
 xrrep1 r1 vpin 0 sky130_fd_pr__res_high_po_0p35 L=108 mult=1
 xrrep2 r2 vpin 0 sky130_fd_pr__res_high_po_0p35 L=108 mult=1
-xcrep0 r0 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcrep1 r1 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcrep2 r2 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xcrep0 r0 vpin sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xcrep1 r1 vpin sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xcrep2 r2 vpin sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 
 * Stage 0's two servos sense through DC-closed, AC-open breaks on both integrator inputs: the
 * inductors hold the operating point, the capacitors inject the test signal on the sensed input and

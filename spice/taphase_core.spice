@@ -18,15 +18,17 @@ xservo2 vdda vssa en enb sbias vmid vmid a2 a2 taphase_servo
 * replica or pin current never moves the ring's reference.
 * About 100k (L=108): the integrator's offset of about 2.3 mV sigma is 23 nA, 90 nA at the pins; 0.8 pF keeps the integrator
 * input within a few tens of millivolts at 20 MHz.
+* The 0.8 pF sits across the replica resistor, not to vssa. To ground it lagged r0 behind vpin, so
+* every move of vpin under the pins' common current reached the integrator as a false replica error.
 xbalance0 vdda vssa en enb sbias vmid r0 vpin e1_0 e2_0 taphase_balance
 xbalance1 vdda vssa en enb sbias vmid r1 vpin e1_1 e2_1 taphase_balance
 xbalance2 vdda vssa en enb sbias vmid r2 vpin e1_2 e2_2 taphase_balance
 xrrep0 r0 vpin vssa sky130_fd_pr__res_high_po_0p35 L=108 mult=1
 xrrep1 r1 vpin vssa sky130_fd_pr__res_high_po_0p35 L=108 mult=1
 xrrep2 r2 vpin vssa sky130_fd_pr__res_high_po_0p35 L=108 mult=1
-xcrep0 r0 vssa sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcrep1 r1 vssa sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-xcrep2 r2 vssa sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xcrep0 r0 vpin sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xcrep1 r1 vpin sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+xcrep2 r2 vpin sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 
 * enable inverter, minimum size: it drives only the switch gates on enb
 xmen_p enb en vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

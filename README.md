@@ -12,7 +12,7 @@ comparator squares one ring node for the calibration counter. Supply 1.7 to 1.9 
  iref (10 uA at 27 C, PTAT) --> [dac] --nbias--> ring tails (follows code)
  code[6:0] ---------------------^  \--sbias--> sensor tails, servos (iref alone)
                                     \-bias_comp--> comparator
-        [vmid]: vmid for the ring (vkick = vmid + 90 mV, b legs), vpin for the six pin legs
+        [vmid]: vmid and vkick = vmid + 90 mV (ring, b legs), vpin (iout_p legs), vreturn (iout_n legs)
         +-------------------------------- o_next(stage2) <-----------------------------+
         v                                                                              |
  en -> a0 --[stage0]-- o_next --> a1 --[stage1]-- o_next --> a2 --[stage2]-------------+
@@ -127,9 +127,9 @@ alone. The sensor peak then does not follow the calibration code.
 | taphase_comp | `xschem/taphase_comp.sch` | NMOS pair with mirror load, PMOS common source, kit buffer |
 | taphase_servo | `xschem/taphase_servo.sch` | a-node servo: 60 nA integrator on a 0.34 pF MIM, trim transconductor of +-2.2 uA into the a node, preset to vmid while en is low |
 | taphase_balance | `xschem/taphase_balance.sch` | sensor balance servo: the same integrator on a 0.65 pF MIM, trim pair of +-2.2 uA sinking from the two sensor diodes |
-| taphase_vmid | `xschem/taphase_vmid.sch` | two matched res_high_po dividers with MIM decoupling: vmid and vkick = vmid + 90 mV for the ring and its three b legs, vpin for the six 150 kOhm pin legs |
+| taphase_vmid | `xschem/taphase_vmid.sch` | three res_high_po dividers: vmid and vkick = vmid + 90 mV for the ring and its three b legs, vpin (the same ratio at half the resistance) for the three iout_p legs and the replicas, both with MIM decoupling, and vreturn for the three iout_n legs, which sit at the receiver's 0.9 V |
 | taphase_stage | `spice/taphase_stage.spice`, `layout/taphase_stage.tcl` | one OTA, its a-node load, C1 and C2, drawn in Magic (common-centroid pairs, interdigitated mirrors with dummies) |
-| taphase_core | `spice/taphase_core.spice` | three stages, three a-node servos, three balance servos on the replicas (100 kOhm to vpin, 0.8 pF), six clamp gates, tail switches |
+| taphase_core | `spice/taphase_core.spice` | three stages, three a-node servos, three balance servos on the replicas (100 kOhm and 0.8 pF to vpin), six clamp gates, tail switches |
 | taphase | `spice/taphase.spice` | core, DAC, vmid, comparator and two dummy comparators |
 
 The schematics are written by the Tcl scripts in `xschem/gen/` (each schematic names its script), and
