@@ -413,3 +413,68 @@ because the same questions come back with any pin servo.
 Checked and found harmless by the review: rectification of the 250 mV pin swing in the integrator
 (offset 1.2 mV with no swing, 1.0 mV at 280 mV, 0.0 mV at 800 mV, cell run with an ideal pin), and
 the preset's settling while en is low (0.32 us against a 2 us re-kick).
+
+Review of the amplitude loops as built
+--------------------------------------
+
+The first cut of the amplitude loops (taphase_aux and taphase_agc as core cells, the sensor tail
+doubled, C1 at 13.4 um) was reviewed against the specification and the plan alone. The reviewer ran
+single-device operating points at the corners and a 100-sample mismatch operating point on the kit's
+models, and no project bench. Two of its five cases were serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 42
+     - Each loop holds its own detector's reading, so a detector gain error is that sensor current's
+       amplitude error. Estimated copy sigmas are 3.0% (PMOS sensor copy), 3.8% (NMOS turn-round),
+       9.0% (W=2 copy of the W=8 rectifier diode) and 5.3% (W=4 copy of the W=16 PMOS diode), and
+       unequal rectifier halves read the copy offset as amplitude. About 5.6% sigma a current, 12 to
+       15% worst of 30, against 5%.
+     - serious
+     - Partly: the rectifier halves and their quarter copies are built from equal units (finding
+       43), so an offset enters only at second order. The device areas are not yet sized for about
+       1% a loop; amp_mismatch stays in ``signoff/pending``.
+     - osc over the 30 samples (``amp_err_pct``)
+   * - 43
+     - Quarter copies made by a W ratio (W=8 to W=2 NMOS, W=16 to W=4 PMOS) give 0.91 and 1.31 of a
+       quarter at tt, 0.85 and 1.22 at ss 85 C and 0.96 and 1.44 at ff -20 C, so the detector's scale
+       moves by 16% over the corners and the sensor peak lands on 25 uA at ss_hot and 15.2 uA at
+       ff_cold.
+     - serious
+     - Every ratio in the detector and its reference is built from units of equal W and L: four
+       rectifier units to one copy on each half, and 6 of 7 PMOS units for the reference.
+     - osc at every corner (``sensor_peak_ua``, main_corners)
+   * - 44
+     - With the tail doubled and the mirror units unchanged, the PMOS output stack carries up to
+       50 uA at ss 85 C and needs about 0.53 V, leaving little to vdda at 1.7 V with a 1.23 V pin.
+     - moderate
+     - None yet: the ss_hot and crossing runs show the pin DC and THD within their rows; doubling the
+       mirror unit widths is the fix if a sample clips.
+     - osc at ss_hot and the crossings (``pin_dc_err_mv``, ``thd_dbc``)
+   * - 45
+     - The preset of vagc at vkick (vmid + 90 mV) lies above the holding point (about vmid + 30 mV
+       at tt), so the aux is off as the ring passes its target and the integrator must come back
+       after the overshoot, 0.5 to 1.5 us.
+     - minor
+     - None: the ring starts with its whole excess, which is what the preset is for; start-up and
+       the settling of the loops are judged by osc and agc.
+     - osc (``startup_us``), agc at every corner
+   * - 46
+     - The aux tail copies (W=1 L=1 NMOS at 1 uA) give about 12% sigma on the largest Gaux, so the
+       spare over the worst stage of 30 is about 15% against the plan's 25%.
+     - minor
+     - Open: larger tail units when the mismatch run shows a loop at its end.
+     - osc over the 30 samples (``vagcN_v``)
+
+Checked and found sound by the review: the loop's sign, the aux range at nominal (0.375 of Gm against
+0.14 to 0.19 needed at C2/C1 of 3.9), and the ripple of vagc at 2 f0 (about 5.5 mV, third harmonic near
+-45 dBc). C2/C1 of 3.9 is 1.34 to 1.39 times the nominal critical ratio, above the plan's band of 1.1
+to 1.2, which was meant for the worst critical ratio over the corners and samples; that sweep is to be
+remade (``recorded_sweeps``).

@@ -5,9 +5,14 @@ SWEEP_OUT ?= runs
 SWEEP_ARGS ?=
 CROSSINGS_BENCHES ?= ota kick servo range
 
-.PHONY: spread critical codes crossings
+.PHONY: spread critical codes crossings mismatch
 spread critical codes: netlist
 	tclsh sweeps/sweep.tcl $@ -jobs $(SWEEP_JOBS) -out $(SWEEP_OUT) $(SWEEP_ARGS)
 
 crossings: netlist
 	tclsh sweeps/sweep.tcl crossings -jobs $(SWEEP_JOBS) -out $(SWEEP_OUT) -benches '$(CROSSINGS_BENCHES)' $(SWEEP_ARGS)
+
+# osc at tt over the mismatch samples, recorded as runs/$(MISMATCH_NAME).md
+MISMATCH_NAME ?= mismatch
+mismatch: netlist layout
+	tclsh sweeps/mismatch.tcl -jobs $(SWEEP_JOBS) -out $(SWEEP_OUT) -name $(MISMATCH_NAME)

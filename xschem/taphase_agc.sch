@@ -168,9 +168,9 @@ N 340 -680 340 -620 {lab=vcpa}
 N 340 -620 320 -620 {lab=vcpa}
 N 320 -620 600 -620 {lab=vcpa}
 C {lab_wire.sym} 200 -680 0 0 {name=l6 sig_type=std_logic lab=vcpa}
-C {sky130_fd_pr/nfet_01v8.sym} 860 -200 0 0 {name=MDN
+C {sky130_fd_pr/nfet_01v8.sym} 860 -200 0 0 {name=MDN[3:0]
 L=1
-W=8
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -182,12 +182,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {W=8 L=1: positive half; its gate holds
-x near one vgs} 890 -172 0 0 0.2 0.2 {}
+T {4 units of W=2 L=1: positive half; a W ratio
+of one device would not give 1/4 in this kit} 890 -172 0 0 0.2 0.2 {}
 N 880 -200 880 -170 {lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 -380 0 1 {name=MCG
+C {sky130_fd_pr/nfet_01v8.sym} 1160 -380 0 1 {name=MCG[3:0]
 L=1
-W=8
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -199,12 +199,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {W=8 L=1: common gate, negative half} 1130 -352 0 1 0.2 0.2 {}
+T {4 units as MDN: common gate, negative half} 1130 -352 0 1 0.2 0.2 {}
 N 1140 -380 1080 -380 {lab=vssa}
 C {lab_pin.sym} 1080 -380 0 0 {name=l7 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 -620 0 1 {name=MDP
+C {sky130_fd_pr/pfet_01v8.sym} 1180 -620 0 1 {name=MDP[3:0]
 L=1
-W=16
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -216,7 +216,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {W=16 L=1: takes the negative half} 1150 -592 0 1 0.2 0.2 {}
+T {4 units of W=4 L=1: takes the negative half} 1150 -592 0 1 0.2 0.2 {}
 N 1160 -620 1160 -650 {lab=vdda}
 N 280 -590 280 -480 {lab=x}
 N 280 -480 320 -480 {lab=x}
@@ -284,9 +284,9 @@ spiceprefix=X
 }
 T {quarter unit} 1870 -592 0 0 0.2 0.2 {}
 N 1860 -620 1860 -650 {lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 -380 0 1 {name=MQ4
+C {sky130_fd_pr/nfet_01v8.sym} 1820 -380 0 1 {name=MQ4[3:0]
 L=1
-W=8
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -301,9 +301,9 @@ spiceprefix=X
 T {same as MCG} 1790 -352 0 1 0.2 0.2 {}
 N 1800 -380 1740 -380 {lab=vssa}
 C {lab_pin.sym} 1740 -380 0 0 {name=l10 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 -200 0 1 {name=MQ5
+C {sky130_fd_pr/nfet_01v8.sym} 1820 -200 0 1 {name=MQ5[3:0]
 L=1
-W=8
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -353,7 +353,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {W=2 L=1: 1/4 of MDN} 2330 -172 0 0 0.2 0.2 {}
+T {one MDN unit: 1/4} 2330 -172 0 0 0.2 0.2 {}
 N 2320 -200 2320 -170 {lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 2620 -620 0 0 {name=MOP
 L=1
@@ -369,7 +369,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {W=4 L=1: 1/4 of MDP} 2650 -592 0 0 0.2 0.2 {}
+T {one MDP unit: 1/4} 2650 -592 0 0 0.2 0.2 {}
 N 2640 -620 2640 -650 {lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 2660 -200 0 1 {name=MF1
 L=1
@@ -437,9 +437,9 @@ spiceprefix=X
 }
 T {one sbias unit} 3330 -172 0 0 0.2 0.2 {}
 N 3320 -200 3320 -170 {lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 3280 -620 0 1 {name=MR2
-L=1
-W=4
+C {sky130_fd_pr/pfet_01v8.sym} 3280 -620 0 1 {name=MR2[6:0]
+L=2
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -451,11 +451,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {W=4 L=1} 3250 -592 0 1 0.2 0.2 {}
+T {7 units of W=2 L=2} 3250 -592 0 1 0.2 0.2 {}
 N 3260 -620 3260 -650 {lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 3580 -620 0 0 {name=MR3
-L=1
-W=3.9
+C {sky130_fd_pr/pfet_01v8.sym} 3580 -620 0 0 {name=MR3[5:0]
+L=2
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -467,8 +467,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {W=3.9: sets the sensor peak,
-19.5 uA at tt} 3610 -592 0 0 0.2 0.2 {}
+T {6 units: 6/7 of an sbias unit
+sets the sensor peak near 19.5 uA at tt} 3610 -592 0 0 0.2 0.2 {}
 N 3600 -620 3600 -650 {lab=vdda}
 N 3300 -620 3320 -620 {lab=r}
 N 3320 -620 3320 -570 {lab=r}
@@ -492,8 +492,9 @@ T {61 kOhm: sets the loop crossover
 near 1 MHz} 3930 -372 0 0 0.2 0.2 {}
 N 3880 -400 3840 -400 {lab=vssa}
 C {lab_pin.sym} 3840 -400 0 0 {name=l17 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 -160 0 0 {name=CI model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
-T {4 pF: PI zero a third of the crossover} 3930 -124 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 -160 0 0 {name=CI model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
+T {3 pF: PI zero near a third of the
+crossover, settling under 1 us} 3930 -124 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -300 0 0 {name=CR model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 T {0.4 pF: ripple at 2 f0, its pole
 above the crossover} 4230 -264 0 0 0.2 0.2 {}

@@ -31,9 +31,9 @@ wire MCC1.g MCC2.g
 name {200 -680}
 
 # class-AB rectifier: x stays within a few tens of mV, one side takes each half wave
-nmos MDN 860 -200 {x x vssa vssa} 8 1 "W=8 L=1: positive half; its gate holds\nx near one vgs"
-nmos MCG 1160 -380 {p vgn x vssa} 8 1 "W=8 L=1: common gate, negative half" -flip
-pmos MDP 1180 -620 {p p vdda vdda} 16 1 "W=16 L=1: takes the negative half" -flip
+nmos MDN\[3:0\] 860 -200 {x x vssa vssa} 2 1 "4 units of W=2 L=1: positive half; a W ratio\nof one device would not give 1/4 in this kit"
+nmos MCG\[3:0\] 1160 -380 {p vgn x vssa} 2 1 "4 units as MDN: common gate, negative half" -flip
+pmos MDP\[3:0\] 1180 -620 {p p vdda vdda} 4 1 "4 units of W=4 L=1: takes the negative half" -flip
 wire MCC1.d {320 -480} {880 -480} MDN.d
 wire MY2.d {340 -480}
 name {500 -480}
@@ -46,8 +46,8 @@ name {1140 -500}
 nmos MQ1 1560 -200 {q sbias vssa vssa} 1 1 "one sbias unit"
 pmos MQ2 1540 -620 {q q vdda vdda} 4 1 "W=4 L=1 to W=1 with MQ3: 1/4" -flip
 pmos MQ3 1840 -620 {vgn q vdda vdda} 1 1 "quarter unit"
-nmos MQ4 1820 -380 {vgn vgn m vssa} 8 1 "same as MCG" -flip
-nmos MQ5 1820 -200 {m m vssa vssa} 8 1 "same as MDN" -flip
+nmos MQ4\[3:0\] 1820 -380 {vgn vgn m vssa} 2 1 "same as MCG" -flip
+nmos MQ5\[3:0\] 1820 -200 {m m vssa vssa} 2 1 "same as MDN" -flip
 wire MQ1.d [diode MQ2]
 name {1580 -400}
 wire MQ2.g MQ3.g
@@ -58,8 +58,8 @@ wire MCG.g {1200 -380} {1200 -460} {1860 -460}
 name {1700 -460}
 
 # outputs, a quarter of each half wave, both sinking from vagc
-nmos MON 2300 -200 {vagc x vssa vssa} 2 1 "W=2 L=1: 1/4 of MDN"
-pmos MOP 2620 -620 {f p vdda vdda} 4 1 "W=4 L=1: 1/4 of MDP"
+nmos MON 2300 -200 {vagc x vssa vssa} 2 1 "one MDN unit: 1/4"
+pmos MOP 2620 -620 {f p vdda vdda} 4 1 "one MDP unit: 1/4"
 nmos MF1 2660 -200 {f f vssa vssa} 2 1 "W=2 L=1: 1:1 turn" -flip
 nmos MF2 2960 -200 {vagc f vssa vssa} 2 1 "same as MF1"
 wire MON.g {2240 -200} {2240 -80} {820 -80} {820 -200} MDN.g
@@ -71,8 +71,8 @@ wire MF1.g {2720 -200} {2720 -120} {2900 -120} {2900 -200} MF2.g
 
 # reference sourced into vagc
 nmos MR1 3300 -200 {r sbias vssa vssa} 1 1 "one sbias unit"
-pmos MR2 3280 -620 {r r vdda vdda} 4 1 "W=4 L=1" -flip
-pmos MR3 3580 -620 {vagc r vdda vdda} 3.9 1 "W=3.9: sets the sensor peak,\n19.5 uA at tt"
+pmos MR2\[6:0\] 3280 -620 {r r vdda vdda} 2 2 "7 units of W=2 L=2" -flip
+pmos MR3\[5:0\] 3580 -620 {vagc r vdda vdda} 2 2 "6 units: 6/7 of an sbias unit\nsets the sensor peak near 19.5 uA at tt"
 wire MR1.d [diode MR2]
 name {3320 -400}
 wire MR2.g MR3.g
@@ -82,7 +82,7 @@ name {3100 -300}
 
 # PI filter and ripple capacitor
 res R1 3900 -400 {vagc vi vssa} 19.4 res_xhigh_po_0p69 "61 kOhm: sets the loop crossover\nnear 1 MHz"
-mim CI 3900 -160 {vi vssa} 45 45 "4 pF: PI zero a third of the crossover"
+mim CI 3900 -160 {vi vssa} 39 39 "3 pF: PI zero near a third of the\ncrossover, settling under 1 us"
 mim CR 4200 -300 {vagc vssa} 14 14 "0.4 pF: ripple at 2 f0, its pole\nabove the crossover"
 wire {3600 -300} {3760 -300} {3760 -470} {3900 -470} R1.p
 wire R1.m CI.p

@@ -3,10 +3,12 @@
 taphase is a three-phase 20 MHz sine excitation macro for a capacitive angle-sensor chip on SKY130
 (sky130A). It drives three sensor electrodes with 20 uA peak sine currents spaced 120 degrees apart.
 The core is a current-mode multiphase oscillator of three cascaded inverting lossy integrators, each one
-multiple-output OTA with two grounded cap_mim_m3_1 capacitors, drawn once in Magic as taphase_stage. A
-multi-tanh a-node load and the OTA's compression set the amplitude, slow DC servos hold each a node at
-vmid and each sensor pair at balance, a 7-bit bias DAC sets the frequency, and a zero-crossing
-comparator squares one ring node for the calibration counter. Supply 1.7 to 1.9 V, -20 to 85 C.
+multiple-output OTA with two grounded cap_mim_m3_1 capacitors, drawn once in Magic as taphase_stage.
+One amplitude loop a stage rectifies a replica of a sensor current against an iref copy and steers an
+auxiliary transconductor that lowers the stage's gain, so the sensor peak follows iref and not the
+corner. Slow DC servos hold each a node at vmid and each sensor pair at balance, a 7-bit bias DAC sets
+the frequency, and a zero-crossing comparator squares one ring node for the calibration counter.
+Supply 1.7 to 1.9 V, -20 to 85 C.
 
 ```
  iref (10 uA at 27 C, PTAT) --> [dac] --nbias--> ring tails (follows code)
@@ -21,6 +23,8 @@ comparator squares one ring node for the calibration counter. Supply 1.7 to 1.9 
                  |  -> r0 -> [balance0]  |  -> r1 -> [balance1]  |  -> r2 -> [balance2]
                  |     (trims e1/e2)     |                       |
                  iout_p0/n0              iout_p2/n2              iout_p1/n1
+ [aux k]: +g(a_k - b_k) into a_k+1, tail steered by vagc_k
+ [agc k]: rectifies stage k+1's e1/e2 replica against 6/7 sbias unit, PI on a MIM --> vagc_k
  a0, b0 --> [comp] --> clk_osc           (dummy comparators load a1/b1 and a2/b2)
 ```
 
@@ -121,7 +125,9 @@ alone. The sensor peak then does not follow the calibration code.
 
 | block | file | content |
 |---|---|---|
-| taphase_ota | `xschem/taphase_ota.sch` | main nfet pair (W=16 L=0.5, weak inversion) with mirrors for o_fb and o_next; sensor pair (W=20) with wide-swing cascoded mirrors of gain 4 and a unit replica o_rep |
+| taphase_ota | `xschem/taphase_ota.sch` | main nfet pair (W=16 L=0.5, weak inversion) with mirrors for o_fb and o_next; sensor pair (W=20, 16 sbias units) with wide-swing cascoded mirrors of gain 4 and a unit replica o_rep |
+| taphase_aux | `xschem/taphase_aux.sch` | auxiliary pair (W=6 L=0.5) sourcing +g(inp - inn), its tail a 1:1 copy of the vmid side of a steering pair on three nbias units, so Gaux/Gm holds over the code |
+| taphase_agc | `xschem/taphase_agc.sch` | cascoded copies of the sensor diodes, class-AB rectifier with its input held near one VGS, quarter copies of both halves against 6/7 of an sbias unit, PI filter (61 kOhm, 3 pF MIM, 0.4 pF ripple MIM) preset to vkick while en is low |
 | taphase_gl | `xschem/taphase_gl.sch` | multi-tanh doublet of 4:1 unit pairs from a to vmid, k = g_a/gm about 0.17 |
 | taphase_dac | `xschem/taphase_dac.sch` | 74 base units and binary weights 1 to 64, PMOS steering, one 9-unit nbias diode |
 | taphase_comp | `xschem/taphase_comp.sch` | NMOS pair with mirror load, PMOS common source, kit buffer |
@@ -129,17 +135,20 @@ alone. The sensor peak then does not follow the calibration code.
 | taphase_balance | `xschem/taphase_balance.sch` | sensor balance servo: the same integrator on a 0.65 pF MIM, trim pair of +-2.2 uA sinking from the two sensor diodes |
 | taphase_vmid | `xschem/taphase_vmid.sch` | three res_high_po dividers: vmid and vkick = vmid + 90 mV for the ring and its three b legs, vpin (the same ratio at half the resistance) for the three iout_p legs and the replicas, both with MIM decoupling, and vreturn for the three iout_n legs, which sit at the receiver's 0.9 V |
 | taphase_stage | `spice/taphase_stage.spice`, `layout/taphase_stage.tcl` | one OTA, its a-node load, C1 and C2, drawn in Magic (common-centroid pairs, interdigitated mirrors with dummies) |
-| taphase_core | `spice/taphase_core.spice` | three stages, three a-node servos, three balance servos on the replicas (100 kOhm and 0.8 pF to vpin), six clamp gates, tail switches |
+| taphase_core | `spice/taphase_core.spice` | three stages, three amplitude loops (aux and agc), three a-node servos, three balance servos on the replicas (100 kOhm and 0.8 pF to vpin), six clamp gates, tail switches |
 | taphase | `spice/taphase.spice` | core, DAC, vmid, comparator and two dummy comparators |
 
 The schematics are written by the Tcl scripts in `xschem/gen/` (each schematic names its script), and
 the levels above are hand-written SPICE. Every ratio is built from separate unit devices with nf=1,
 because at the ss and ff corners the kit's models do not scale an nf>1 device like its unit fingers.
 
-C2 and C1 are square MIM capacitors sized with the extracted wiring of the drawn stage
-(`doc/notes/stage-extracted-loads.md`); C1 holds C2/C1 a few percent over its critical value. While en is low a0 is held at
-vkick and the other five ring nodes at vmid, and every tail is off. When en rises, about 64% of the
-kick offset lands in the oscillating mode, near the final amplitude.
+C2 and C1 are square MIM capacitors sized with the extracted wiring of the drawn stage. C1 (13.4 um)
+puts C2/C1 near 3.9, well over its critical value of about 2.9, and the amplitude loops take the excess
+back: each aux lowers its stage's gain until the sensor current it watches matches 6/7 of an sbias
+unit in the detector's scale. The aux and the detector are core cells outside the drawn stage. While en
+is low a0 is held at vkick, the other five ring nodes at vmid, each loop's control at vkick (aux nearly
+off) and every tail is off. When en rises, about 64% of the kick offset lands in the oscillating mode
+and the ring grows with its whole excess until the loops take hold.
 
 ![Ring stage layout](doc/stage_layout.png)
 
@@ -154,12 +163,13 @@ are in `doc/design_review.rst`.
 
 | bench | deck | figures |
 |---|---|---|
-| osc | `benches/osc.sp` | whole circuit at code 64, en at 100 ns, 4 us; `meas/osc.tcl` prints startup_us, phase_err_deg, amp_err_pct, thd_dbc, sensor_peak_ua, f_osc_mhz, each pin's DC and extremes, ring_thd_dbc (a0 - b0), a_dc_err_mv, pin_dc_err_mv and clk_err_pct |
+| osc | `benches/osc.sp` | whole circuit at code 64, en at 100 ns, 4 us; `meas/osc.tcl` prints startup_us, phase_err_deg, amp_err_pct, thd_dbc, sensor_peak_ua, f_osc_mhz, each pin's DC and extremes, ring_thd_dbc (a0 - b0), a_dc_err_mv, pin_dc_err_mv, clk_err_pct and each loop's control vagcN_v |
 | range | `benches/range.sp` | code 0 and code 127 from clk_osc edges: f_code0_mhz, f_code127_mhz |
 | cal | `benches/cal.sp` | SAR trim on the transistors in one transient with code steps: cal_code, tran_err_pct, dac_step_pct, power_mw |
 | ota | `benches/ota.sp` | one stage with its loads, follower loop broken at inn: pm_deg, lag_deg (extra lag of o_next at 20 MHz), k |
 | servo | `benches/servo.sp` | the ring with stage 0's two servos broken at both integrator inputs; `meas/servo.tcl` prints a_servo_ugf_khz, a_servo_pm_deg, balance_ugf_khz, balance_pm_deg |
 | kick | `benches/kick.sp` | en held low: kick_mv, clamp_err_mv, pin_rest_mv |
+| agc | `benches/agc.sp` | the macro's blocks with a +10% step of loop 0's reference at 3 us and back at 5 us; `meas/agc.tcl` prints agc_overshoot_pct and agc_settle_us (every sensor peak within 1%) |
 | stage | `benches/stage.sp` | the drawn stage alone (`signoff/taphase_stage.toml`): pm_deg of its follower loop |
 
 The benches share `benches/fixture.spice`: the PTAT reference through 20 MOhm and 1 kOhm, en and code
