@@ -20,13 +20,10 @@ vcode0 code0 0 0
 xdac vdda 0 iref code6 code5 code4 code3 code2 code1 code0 nbias bias_comp sbias taphase_dac
 xvmid vdda 0 vmid vpin vkick b0 b1 b2 p0 p1 p2 n0 n1 n2 taphase_vmid
 
-* the ring as in the core, with its comparator and dummies
+* the ring as in the core
 xstage0 vdda 0 a0 b0 nbias sbias a1 p0 n0 vmid b0 r0 e1_0 e2_0 taphase_stage
 xstage1 vdda 0 a1 b1 nbias sbias a2 p2 n2 vmid b1 r1 e1_1 e2_1 taphase_stage
 xstage2 vdda 0 a2 b2 nbias sbias a0 p1 n1 vmid b2 r2 e1_2 e2_2 taphase_stage
-xcomp vdda 0 a0 b0 bias_comp clk taphase_comp
-xcomp_dummy1 vdda 0 a1 b1 bias_comp dummy1 taphase_comp
-xcomp_dummy2 vdda 0 a2 b2 bias_comp dummy2 taphase_comp
 vsense_n0 n0 0 0.9
 vsense_n1 n1 0 0.9
 vsense_n2 n2 0 0.9
@@ -41,6 +38,17 @@ xrrep2 r2 vpin 0 sky130_fd_pr__res_high_po_0p35 L=108 mult=1
 xcrep0 r0 vpin sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 xcrep1 r1 vpin sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 xcrep2 r2 vpin sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+
+* comparator and dummies on the replicas and their averages, as in the top
+xravg0 r0 ravg0 0 sky130_fd_pr__res_high_po_0p35 L=324 mult=1
+xcavg0 ravg0 vpin sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
+xcomp vdda 0 r0 ravg0 bias_comp clk taphase_comp
+xravg1 r1 ravg1 0 sky130_fd_pr__res_high_po_0p35 L=324 mult=1
+xcavg1 ravg1 vpin sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
+xcomp_dummy1 vdda 0 r1 ravg1 bias_comp dummy1 taphase_comp
+xravg2 r2 ravg2 0 sky130_fd_pr__res_high_po_0p35 L=324 mult=1
+xcavg2 ravg2 vpin sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
+xcomp_dummy2 vdda 0 r2 ravg2 bias_comp dummy2 taphase_comp
 
 * Stage 0's two servos sense through DC-closed, AC-open breaks on both integrator inputs: the
 * inductors hold the operating point, the capacitors inject the test signal on the sensed input and

@@ -9,15 +9,25 @@ xdac vdda vssa iref code6 code5 code4 code3 code2 code1 code0 nbias bias_comp sb
 * mid-supply references (vmid for the ring, vpin for the pins), kick level and the nine legs
 xvmid vdda vssa vmid vpin vkick b0 b1 b2 iout_p0 iout_p1 iout_p2 iout_n0 iout_n1 iout_n2 taphase_vmid
 
-xcore vdda vssa en nbias sbias vmid vpin vkick a0 a1 a2 b0 b1 b2
+xcore vdda vssa en nbias sbias vmid vpin vkick a0 a1 a2 b0 b1 b2 r0 r1 r2
 + iout_p0 iout_p1 iout_p2 iout_n0 iout_n1 iout_n2 vagc0 vagc1 vagc2 taphase_core
 
-* zero-crossing comparator on stage 0, in phase with iout_p0
-xcomp vdda vssa a0 b0 bias_comp clk_osc taphase_comp
+* zero-crossing comparator on stage 0's sensor replica, against the replica's own average
+* The balance servo nulls r0 against vpin only while its trim is in range. In mismatch samples the
+* trim runs out and r0 sits 140 mV from vpin, more than its own swing, so r0 is compared with its
+* average through 300 kOhm and 1 pF (530 kHz, 2.7% of the swing left at 20 MHz) and not with vpin.
+xravg0 r0 ravg0 vssa sky130_fd_pr__res_high_po_0p35 L=324 mult=1
+xcavg0 ravg0 vpin sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
+xcomp vdda vssa r0 ravg0 bias_comp clk_osc taphase_comp
 
-* Dummy comparators load stages 1 and 2 exactly as stage 0 is loaded, to keep the three phases equal.
-xcomp_dummy1 vdda vssa a1 b1 bias_comp dummy1 taphase_comp
-xcomp_dummy2 vdda vssa a2 b2 bias_comp dummy2 taphase_comp
+* Dummy comparators and averages load replicas 1 and 2 as replica 0 is loaded, to keep the three
+* balance loops equal.
+xravg1 r1 ravg1 vssa sky130_fd_pr__res_high_po_0p35 L=324 mult=1
+xcavg1 ravg1 vpin sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
+xcomp_dummy1 vdda vssa r1 ravg1 bias_comp dummy1 taphase_comp
+xravg2 r2 ravg2 vssa sky130_fd_pr__res_high_po_0p35 L=324 mult=1
+xcavg2 ravg2 vpin sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
+xcomp_dummy2 vdda vssa r2 ravg2 bias_comp dummy2 taphase_comp
 
 * estimated wire loads
 cw_nbias nbias vssa 30f

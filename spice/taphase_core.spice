@@ -1,6 +1,6 @@
 * taphase core: three-stage OTA-C ring
 
-.subckt taphase_core vdda vssa en nbias sbias vmid vpin vkick a0 a1 a2 b0 b1 b2
+.subckt taphase_core vdda vssa en nbias sbias vmid vpin vkick a0 a1 a2 b0 b1 b2 r0 r1 r2
 + iout_p0 iout_p1 iout_p2 iout_n0 iout_n1 iout_n2 vagc0 vagc1 vagc2
 
 * ring stages as drawn: o_next of each stage drives the next a node, inn closes its follower on b
