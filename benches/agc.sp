@@ -22,15 +22,15 @@ xdac vdda 0 iref code6 code5 code4 code3 code2 code1 code0 nbias bias_comp sbias
 xvmid vdda 0 vmid vpin vkick b0 b1 b2 iout_p0 iout_p1 iout_p2 iout_n0 iout_n1 iout_n2 taphase_vmid
 xcore vdda 0 en nbias sbias vmid vpin vkick a0 a1 a2 b0 b1 b2 r0 r1 r2
 + iout_p0 iout_p1 iout_p2 iout_n0 iout_n1 iout_n2 vagc0 vagc1 vagc2 taphase_core
-xravg0 r0 ravg0 0 sky130_fd_pr__res_high_po_0p35 L=324 mult=1
-xcavg0 ravg0 vpin sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
-xcomp vdda 0 r0 ravg0 bias_comp clk_osc taphase_comp
-xravg1 r1 ravg1 0 sky130_fd_pr__res_high_po_0p35 L=324 mult=1
-xcavg1 ravg1 vpin sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
-xcomp_dummy1 vdda 0 r1 ravg1 bias_comp dummy1 taphase_comp
-xravg2 r2 ravg2 0 sky130_fd_pr__res_high_po_0p35 L=324 mult=1
-xcavg2 ravg2 vpin sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
-xcomp_dummy2 vdda 0 r2 ravg2 bias_comp dummy2 taphase_comp
+xcpass0 r0 pass0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
+xrpass0 pass0 vpin 0 sky130_fd_pr__res_high_po_0p35 L=324 mult=1
+xcomp vdda 0 pass0 vpin bias_comp clk_osc taphase_comp
+xcpass1 r1 pass1 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
+xrpass1 pass1 vpin 0 sky130_fd_pr__res_high_po_0p35 L=324 mult=1
+xcomp_dummy1 vdda 0 pass1 vpin bias_comp dummy1 taphase_comp
+xcpass2 r2 pass2 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
+xrpass2 pass2 vpin 0 sky130_fd_pr__res_high_po_0p35 L=324 mult=1
+xcomp_dummy2 vdda 0 pass2 vpin bias_comp dummy2 taphase_comp
 
 * electrodes as in the osc bench
 relectrode0 iout_p0 electrode0 10k

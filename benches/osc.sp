@@ -14,7 +14,7 @@ vcode1 code_drive1 0 0
 vcode0 code_drive0 0 0
 
 .control
-save en iout_p0 iout_p1 iout_p2 i(vsense0) i(vsense1) i(vsense2) i(vsupply) xdut.a0 xdut.a1 xdut.a2 xdut.b0 xdut.vmid clk_osc xdut.vagc0 xdut.vagc1 xdut.vagc2 xdut.r0 xdut.ravg0 xdut.vpin
+save en iout_p0 iout_p1 iout_p2 i(vsense0) i(vsense1) i(vsense2) i(vsupply) xdut.a0 xdut.a1 xdut.a2 xdut.b0 xdut.vmid clk_osc xdut.vagc0 xdut.vagc1 xdut.vagc2 xdut.r0 xdut.pass0 xdut.vpin
 tran 0.2n 4u
 let supply_ma = i(vsupply)*1e3
 meas tran supply_mean_ma avg supply_ma from=3u to=4u
@@ -25,8 +25,8 @@ meas tran ring_pp pp ring_difference from=3u to=4u
 let ring_swing_mv = 1e3*ring_pp
 print ring_swing_mv
 
-* Take the comparator's input, r0 against its average, and r0 against vpin.
-let comp_input = v(xdut.r0) - v(xdut.ravg0)
+* Take the comparator's input, and r0 against vpin.
+let comp_input = v(xdut.pass0) - v(xdut.vpin)
 meas tran comp_pp pp comp_input from=3u to=4u
 let replica_offset = v(xdut.r0) - v(xdut.vpin)
 meas tran replica_mean avg replica_offset from=3u to=4u
@@ -35,6 +35,6 @@ let replica_dc_mv = 1e3*replica_mean
 print comp_swing_mv replica_dc_mv
 set wr_singlescale
 set wr_vecnames
-wrdata osc.dat i(vsense0) i(vsense1) i(vsense2) v(en) v(iout_p0) v(iout_p1) v(iout_p2) v(xdut.a0) v(xdut.a1) v(xdut.a2) v(xdut.b0) v(xdut.vmid) v(clk_osc) v(xdut.vagc0) v(xdut.vagc1) v(xdut.vagc2) v(xdut.r0) v(xdut.ravg0) v(xdut.vpin)
+wrdata osc.dat i(vsense0) i(vsense1) i(vsense2) v(en) v(iout_p0) v(iout_p1) v(iout_p2) v(xdut.a0) v(xdut.a1) v(xdut.a2) v(xdut.b0) v(xdut.vmid) v(clk_osc) v(xdut.vagc0) v(xdut.vagc1) v(xdut.vagc2) v(xdut.r0) v(xdut.pass0) v(xdut.vpin)
 .endc
 .end

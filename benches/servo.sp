@@ -39,16 +39,16 @@ xcrep0 r0 vpin sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 xcrep1 r1 vpin sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 xcrep2 r2 vpin sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 
-* comparator and dummies on the replicas and their averages, as in the top
-xravg0 r0 ravg0 0 sky130_fd_pr__res_high_po_0p35 L=324 mult=1
-xcavg0 ravg0 vpin sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
-xcomp vdda 0 r0 ravg0 bias_comp clk taphase_comp
-xravg1 r1 ravg1 0 sky130_fd_pr__res_high_po_0p35 L=324 mult=1
-xcavg1 ravg1 vpin sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
-xcomp_dummy1 vdda 0 r1 ravg1 bias_comp dummy1 taphase_comp
-xravg2 r2 ravg2 0 sky130_fd_pr__res_high_po_0p35 L=324 mult=1
-xcavg2 ravg2 vpin sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
-xcomp_dummy2 vdda 0 r2 ravg2 bias_comp dummy2 taphase_comp
+* comparator and dummies coupled from the replicas, as in the top
+xcpass0 r0 pass0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
+xrpass0 pass0 vpin 0 sky130_fd_pr__res_high_po_0p35 L=324 mult=1
+xcomp vdda 0 pass0 vpin bias_comp clk taphase_comp
+xcpass1 r1 pass1 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
+xrpass1 pass1 vpin 0 sky130_fd_pr__res_high_po_0p35 L=324 mult=1
+xcomp_dummy1 vdda 0 pass1 vpin bias_comp dummy1 taphase_comp
+xcpass2 r2 pass2 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
+xrpass2 pass2 vpin 0 sky130_fd_pr__res_high_po_0p35 L=324 mult=1
+xcomp_dummy2 vdda 0 pass2 vpin bias_comp dummy2 taphase_comp
 
 * Stage 0's two servos sense through DC-closed, AC-open breaks on both integrator inputs: the
 * inductors hold the operating point, the capacitors inject the test signal on the sensed input and

@@ -21,7 +21,7 @@ comparator squares stage 0's sensor replica for the calibration counter. Supply 
                  |  -> r0 -> [balance0]  |  -> r1 -> [balance1]  |  -> r2 -> [balance2]
                  |     (trims e1/e2)     |                       |
                  iout_p0/n0              iout_p2/n2              iout_p1/n1
- r0, its average --> [comp] --> clk_osc  (dummy comparators load r1 and r2)
+ r0 -||- pass0, vpin --> [comp] --> clk_osc  (dummy comparators load r1 and r2)
 ```
 
 ## Results
@@ -130,7 +130,7 @@ alone. The sensor peak then does not follow the calibration code.
 | taphase_vmid | `xschem/taphase_vmid.sch` | three res_high_po dividers: vmid and vkick = vmid + 90 mV for the ring and its three b legs, vpin (the same ratio at half the resistance) for the three iout_p legs and the replicas, both with MIM decoupling, and vreturn for the three iout_n legs, which sit at the receiver's 0.9 V |
 | taphase_stage | `spice/taphase_stage.spice`, `layout/taphase_stage.tcl` | one OTA, its a-node load, C1 and C2, drawn in Magic (common-centroid pairs, interdigitated mirrors with dummies) |
 | taphase_core | `spice/taphase_core.spice` | three stages, three a-node servos, three balance servos on the replicas r0, r1 and r2 (100 kOhm and 0.8 pF to vpin, brought out as ports), six clamp gates, tail switches |
-| taphase | `spice/taphase.spice` | core, DAC, vmid, the comparator on r0 and two dummy comparators on r1 and r2, each against its replica's average (300 kOhm and 1 pF) |
+| taphase | `spice/taphase.spice` | core, DAC, vmid, the comparator on r0 and two dummy comparators on r1 and r2, each fed through 1 pF onto 300 kOhm to vpin |
 
 The schematics are written by the Tcl scripts in `xschem/gen/` (each schematic names its script), and
 the levels above are hand-written SPICE. Every ratio is built from separate unit devices with nf=1,
@@ -141,13 +141,14 @@ C2 and C1 are square MIM capacitors sized with the extracted wiring of the drawn
 vkick and the other five ring nodes at vmid, and every tail is off. When en rises, about 64% of the
 kick offset lands in the oscillating mode, near the final amplitude.
 
-The comparator squares the unit replica of stage 0 (r0, about 90 mV peak to peak at tt) against its
-own average, taken through 300 kOhm and 1 pF. Neither input then carries a DC offset of the ring, and
-the comparator toggles even where the balance servo's trim has run out and r0 sits away from vpin.
+The comparator squares the unit replica of stage 0 (r0, about 90 mV peak to peak at tt). r0 is
+coupled through 1 pF onto 300 kOhm to vpin (pass0), and the comparator compares pass0 with vpin. Its
+inputs then carry no DC offset of the ring and sit at vpin, even where the balance servo's trim has
+run out and r0 sits up to a few hundred millivolts from vpin.
 r0 lags iout_p0 by about 74 degrees because the replica's 0.8 pF dominates its 100 kOhm at 20 MHz, and
 the comparator adds about 4 ns, so clk_osc lags iout_p0 by about 108 degrees at tt. The
-calibration counter uses only its frequency. The two dummy comparators and their averages load r1 and
-r2 in the same way, so the three balance loops stay equal, and the ring nodes carry no comparator.
+calibration counter uses only its frequency. The two dummy comparators and their networks load r1
+and r2 in the same way, so the three balance loops stay equal, and the ring nodes carry no comparator.
 
 ![Ring stage layout](doc/stage_layout.png)
 
@@ -162,7 +163,7 @@ are in `doc/design_review.rst`.
 
 | bench | deck | figures |
 |---|---|---|
-| osc | `benches/osc.sp` | whole circuit at code 64, en at 100 ns, 4 us; the deck prints ring_swing_mv (a0 - b0), comp_swing_mv (r0 against its average) and replica_dc_mv (r0 against vpin), and `meas/osc.tcl` prints startup_us, phase_err_deg, amp_err_pct, thd_dbc, sensor_peak_ua, f_osc_mhz, each pin's DC and extremes, ring_thd_dbc (a0 - b0), a_dc_err_mv, pin_dc_err_mv and clk_err_pct |
+| osc | `benches/osc.sp` | whole circuit at code 64, en at 100 ns, 4 us; the deck prints ring_swing_mv (a0 - b0), comp_swing_mv (pass0 against vpin) and replica_dc_mv (r0 against vpin), and `meas/osc.tcl` prints startup_us, phase_err_deg, amp_err_pct, thd_dbc, sensor_peak_ua, f_osc_mhz, each pin's DC and extremes, ring_thd_dbc (a0 - b0), a_dc_err_mv, pin_dc_err_mv and clk_err_pct |
 | range | `benches/range.sp` | code 0 and code 127 from clk_osc edges: f_code0_mhz, f_code127_mhz |
 | cal | `benches/cal.sp` | SAR trim on the transistors in one transient with code steps: cal_code, tran_err_pct, dac_step_pct, power_mw |
 | ota | `benches/ota.sp` | one stage with its loads, follower loop broken at inn: pm_deg, lag_deg (extra lag of o_next at 20 MHz), k |
