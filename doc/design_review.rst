@@ -190,8 +190,9 @@ with mismatch (taphase: architecture, section 8). OTA limiting left the sensor p
 27 uA over the corners and THD at -24.4 dBc at ff_hot, and under mismatch 7 of 30 rings stopped while
 the rest clipped at the pins. The second version of the plan holds the amplitude and the DC points
 by loops (taphase: architecture, section 2). It was reviewed against the specification and the first
-version's netlists by hand calculation, without simulation. No limit was eased. The tests below come
-with the loops, so each is still to come.
+version's netlists by hand calculation, without simulation. No limit was eased. The loops, the agc
+bench and the comparator on the servoed replica are built; the cal bench's settling for four clk_ref
+cycles (finding 24) is still to come, and the first mismatch record is runs/mismatch-1.md.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,6 @@
 * taphase core: three-stage OTA-C ring
 
-.subckt taphase_core vdda vssa en nbias sbias vmid vpin vkick a0 a1 a2 b0 b1 b2
+.subckt taphase_core vdda vssa en nbias sbias vmid vpin vkick a0 a1 a2 b0 b1 b2 r0 r1 r2
 + iout_p0 iout_p1 iout_p2 iout_n0 iout_n1 iout_n2 vagc0 vagc1 vagc2
 
 * ring stages as drawn: o_next of each stage drives the next a node, inn closes its follower on b
@@ -17,6 +17,14 @@ xaux2 vdda vssa nbias vagc2 vmid a2 b2 a0 taphase_aux
 xagc0 vdda vssa en enb sbias e1_1 e2_1 vkick vagc0 taphase_agc
 xagc1 vdda vssa en enb sbias e1_2 e2_2 vkick vagc1 taphase_agc
 xagc2 vdda vssa en enb sbias e1_0 e2_0 vkick vagc2 taphase_agc
+
+* estimated wire loads from the aux cells, which sit outside the drawn stages, to the a and b nodes
+cw_aux_a0 a0 vssa 10f
+cw_aux_a1 a1 vssa 10f
+cw_aux_a2 a2 vssa 10f
+cw_aux_b0 b0 vssa 10f
+cw_aux_b1 b1 vssa 10f
+cw_aux_b2 b2 vssa 10f
 
 * a-node servos: each holds its a node's average at vmid against the o_next offset of the stage before
 xservo0 vdda vssa en enb sbias vmid vmid a0 a0 taphase_servo

@@ -484,12 +484,12 @@ N 3600 -590 3600 -300 {lab=vagc}
 N 3600 -300 2980 -300 {lab=vagc}
 C {lab_wire.sym} 3100 -300 0 0 {name=l16 sig_type=std_logic lab=vagc}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 3900 -400 0 0 {name=R1
-L=19.4
+L=28.6
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
-T {61 kOhm: sets the loop crossover
-near 1 MHz} 3930 -372 0 0 0.2 0.2 {}
+T {90 kOhm: sets the loop crossover
+near 1.5 MHz} 3930 -372 0 0 0.2 0.2 {}
 N 3880 -400 3840 -400 {lab=vssa}
 C {lab_pin.sym} 3840 -400 0 0 {name=l17 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 -160 0 0 {name=CI model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}

@@ -7,7 +7,7 @@ multiple-output OTA with two grounded cap_mim_m3_1 capacitors, drawn once in Mag
 One amplitude loop a stage rectifies a replica of a sensor current against an iref copy and steers an
 auxiliary transconductor that lowers the stage's gain, so the sensor peak follows iref and not the
 corner. Slow DC servos hold each a node at vmid and each sensor pair at balance, a 7-bit bias DAC sets
-the frequency, and a zero-crossing comparator squares one ring node for the calibration counter.
+the frequency, and a zero-crossing comparator squares stage 0's sensor replica for the calibration counter.
 Supply 1.7 to 1.9 V, -20 to 85 C.
 
 ```
@@ -25,7 +25,7 @@ Supply 1.7 to 1.9 V, -20 to 85 C.
                  iout_p0/n0              iout_p2/n2              iout_p1/n1
  [aux k]: +g(a_k - b_k) into a_k+1, tail steered by vagc_k
  [agc k]: rectifies stage k+1's e1/e2 replica against 6/7 sbias unit, PI on a MIM --> vagc_k
- a0, b0 --> [comp] --> clk_osc           (dummy comparators load a1/b1 and a2/b2)
+ r0 -||- pass0, vpin --> [comp] --> clk_osc  (dummy comparators load r1 and r2)
 ```
 
 ## Results
@@ -112,7 +112,7 @@ The three sensor currents from the osc bench at tt and code 64, schematic netlis
 | code6 .. code0 | in | CMOS bias code; I(nbias) = iref (74 + code)/112 |
 | iout_p0, iout_p1, iout_p2 | out | sensor currents at 0, 120 and 240 degrees, 20 uA peak, to the electrodes |
 | iout_n0, iout_n1, iout_n2 | out | their complements, returned to the 0.9 V virtual ground |
-| clk_osc | out | CMOS square wave at the ring frequency, in phase with iout_p0 |
+| clk_osc | out | CMOS square wave at the ring frequency, lagging iout_p0 by about 108 degrees at tt |
 
 The reference current must be proportional to absolute temperature: in weak inversion gm/I goes as
 1/T, so a PTAT reference holds the frequency nearly flat over temperature.
@@ -127,7 +127,7 @@ alone. The sensor peak then does not follow the calibration code.
 |---|---|---|
 | taphase_ota | `xschem/taphase_ota.sch` | main nfet pair (W=16 L=0.5, weak inversion) with mirrors for o_fb and o_next; sensor pair (W=20, 16 sbias units) with wide-swing cascoded mirrors of gain 4 and a unit replica o_rep |
 | taphase_aux | `xschem/taphase_aux.sch` | auxiliary pair (W=6 L=0.5) sourcing +g(inp - inn), its tail a 1:1 copy of the vmid side of a steering pair on three nbias units, so Gaux/Gm holds over the code |
-| taphase_agc | `xschem/taphase_agc.sch` | cascoded copies of the sensor diodes, class-AB rectifier with its input held near one VGS, quarter copies of both halves against 6/7 of an sbias unit, PI filter (61 kOhm, 3 pF MIM, 0.4 pF ripple MIM) preset to vkick while en is low |
+| taphase_agc | `xschem/taphase_agc.sch` | cascoded copies of the sensor diodes, class-AB rectifier with its input held near one VGS, quarter copies of both halves against 6/7 of an sbias unit, PI filter (90 kOhm, 3 pF MIM, 0.4 pF ripple MIM) preset to vkick while en is low |
 | taphase_gl | `xschem/taphase_gl.sch` | multi-tanh doublet of 4:1 unit pairs from a to vmid, k = g_a/gm about 0.17 |
 | taphase_dac | `xschem/taphase_dac.sch` | 74 base units and binary weights 1 to 64, PMOS steering, one 9-unit nbias diode |
 | taphase_comp | `xschem/taphase_comp.sch` | NMOS pair with mirror load, PMOS common source, kit buffer |
@@ -135,8 +135,8 @@ alone. The sensor peak then does not follow the calibration code.
 | taphase_balance | `xschem/taphase_balance.sch` | sensor balance servo: the same integrator on a 0.65 pF MIM, trim pair of +-2.2 uA sinking from the two sensor diodes |
 | taphase_vmid | `xschem/taphase_vmid.sch` | three res_high_po dividers: vmid and vkick = vmid + 90 mV for the ring and its three b legs, vpin (the same ratio at half the resistance) for the three iout_p legs and the replicas, both with MIM decoupling, and vreturn for the three iout_n legs, which sit at the receiver's 0.9 V |
 | taphase_stage | `spice/taphase_stage.spice`, `layout/taphase_stage.tcl` | one OTA, its a-node load, C1 and C2, drawn in Magic (common-centroid pairs, interdigitated mirrors with dummies) |
-| taphase_core | `spice/taphase_core.spice` | three stages, three amplitude loops (aux and agc), three a-node servos, three balance servos on the replicas (100 kOhm and 0.8 pF to vpin), six clamp gates, tail switches |
-| taphase | `spice/taphase.spice` | core, DAC, vmid, comparator and two dummy comparators |
+| taphase_core | `spice/taphase_core.spice` | three stages, three amplitude loops (aux and agc), three a-node servos, three balance servos on the replicas r0, r1 and r2 (100 kOhm and 0.8 pF to vpin, brought out as ports), six clamp gates, tail switches |
+| taphase | `spice/taphase.spice` | core, DAC, vmid, the comparator on r0 and two dummy comparators on r1 and r2, each fed through 1 pF onto 300 kOhm to vpin |
 
 The schematics are written by the Tcl scripts in `xschem/gen/` (each schematic names its script), and
 the levels above are hand-written SPICE. Every ratio is built from separate unit devices with nf=1,
@@ -149,6 +149,15 @@ unit in the detector's scale. The aux and the detector are core cells outside th
 is low a0 is held at vkick, the other five ring nodes at vmid, each loop's control at vkick (aux nearly
 off) and every tail is off. When en rises, about 64% of the kick offset lands in the oscillating mode
 and the ring grows with its whole excess until the loops take hold.
+
+The comparator squares the unit replica of stage 0 (r0, about 90 mV peak to peak at tt). r0 is
+coupled through 1 pF onto 300 kOhm to vpin (pass0), and the comparator compares pass0 with vpin. Its
+inputs then carry no DC offset of the ring and sit at vpin, even where the balance servo's trim has
+run out and r0 sits up to a few hundred millivolts from vpin.
+r0 lags iout_p0 by about 74 degrees because the replica's 0.8 pF dominates its 100 kOhm at 20 MHz, and
+the comparator adds about 4 ns, so clk_osc lags iout_p0 by about 108 degrees at tt. The
+calibration counter uses only its frequency. The two dummy comparators and their networks load r1
+and r2 in the same way, so the three balance loops stay equal, and the ring nodes carry no comparator.
 
 ![Ring stage layout](doc/stage_layout.png)
 
@@ -163,7 +172,7 @@ are in `doc/design_review.rst`.
 
 | bench | deck | figures |
 |---|---|---|
-| osc | `benches/osc.sp` | whole circuit at code 64, en at 100 ns, 4 us; `meas/osc.tcl` prints startup_us, phase_err_deg, amp_err_pct, thd_dbc, sensor_peak_ua, f_osc_mhz, each pin's DC and extremes, ring_thd_dbc (a0 - b0), a_dc_err_mv, pin_dc_err_mv, clk_err_pct and each loop's control vagcN_v |
+| osc | `benches/osc.sp` | whole circuit at code 64, en at 100 ns, 4 us; the deck prints ring_swing_mv (a0 - b0), comp_swing_mv (pass0 against vpin) and replica_dc_mv (r0 against vpin), and `meas/osc.tcl` prints startup_us, phase_err_deg, amp_err_pct, thd_dbc, sensor_peak_ua, f_osc_mhz, each pin's DC and extremes, ring_thd_dbc (a0 - b0), a_dc_err_mv, pin_dc_err_mv, clk_err_pct and each loop's control vagcN_v |
 | range | `benches/range.sp` | code 0 and code 127 from clk_osc edges: f_code0_mhz, f_code127_mhz |
 | cal | `benches/cal.sp` | SAR trim on the transistors in one transient with code steps: cal_code, tran_err_pct, dac_step_pct, power_mw |
 | ota | `benches/ota.sp` | one stage with its loads, follower loop broken at inn: pm_deg, lag_deg (extra lag of o_next at 20 MHz), k |
