@@ -1,0 +1,22 @@
+# Amplitude loops under mismatch: the pins still clip
+
+The first mismatch record with the amplitude loops (runs/mismatch-1.md, commit 4e3eba0, osc at tt
+over the 30 fixed-seed samples) has 29 rings running where the circuit without loops had 22. The
+loops hold the mean sensor peak between 13.7 and 21.6 uA, but the three currents of one sample still
+differ by up to 41 percent and their phases by up to 16 degrees.
+
+Two causes show in the samples.
+
+- Every running sample but three has a pin more than 100 mV from vmid, up to 693 mV. The balance servos
+  null each stage's unit replica, and the offset of the gain-4 copies flows into the 150 kOhm pin leg.
+  With the sensor tail doubled (see the note on the sensor pair's distortion) that offset doubled too.
+  A pin that far off clips the output on one half wave, which makes the THD of that sample -13 to
+  -25 dBc and spoils its peak and phase.
+- In samples with pins near vmid (13, 16, 22, 29) the amplitude error is 2 to 21 percent. In sample 13
+  two loop controls sit at 1.11 and 1.15 V, where the aux is off, so the excess over the critical ratio
+  does not cover the gain error of those stages and the amplitude there is set by compression. Sample
+  7 does not start at all.
+
+The fixes still to come are a DC path for the pins' own copy offset that does not load the pin at
+20 MHz, and a larger excess or aux range together with larger detector devices (design review,
+findings 42 and 46).
