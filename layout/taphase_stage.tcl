@@ -86,7 +86,7 @@ set rows {
 
 # MIM capacitors from the bottom up: side, top plate, bottom plate
 # C2 carries with its extracted wiring what 28.4 um with the 10 fF estimate gave before the stage was
-# drawn; C1 is set on the extracted stage for the sensor peak at tt. Keep both equal to
+# drawn; C1 sets C2/C1 near 3.9 for the amplitude loops. Keep both equal to
 # spice/taphase_stage.spice, or lvs fails.
 set capacitors {
     c2 {27.74 b vssa}

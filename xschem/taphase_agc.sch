@@ -494,7 +494,7 @@ N 3880 -400 3840 -400 {lab=vssa}
 C {lab_pin.sym} 3840 -400 0 0 {name=l17 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 -160 0 0 {name=CI model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
 T {3 pF: PI zero near a third of the
-crossover, settling under 1 us} 3930 -124 0 0 0.2 0.2 {}
+crossover; 2 pF settled slower} 3930 -124 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -300 0 0 {name=CR model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 T {0.4 pF: ripple at 2 f0, its pole
 above the crossover} 4230 -264 0 0 0.2 0.2 {}

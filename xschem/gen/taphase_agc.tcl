@@ -82,7 +82,7 @@ name {3100 -300}
 
 # PI filter and ripple capacitor
 res R1 3900 -400 {vagc vi vssa} 28.6 res_xhigh_po_0p69 "90 kOhm: sets the loop crossover\nnear 1.5 MHz"
-mim CI 3900 -160 {vi vssa} 39 39 "3 pF: PI zero near a third of the\ncrossover, settling under 1 us"
+mim CI 3900 -160 {vi vssa} 39 39 "3 pF: PI zero near a third of the\ncrossover; 2 pF settled slower"
 mim CR 4200 -300 {vagc vssa} 14 14 "0.4 pF: ripple at 2 f0, its pole\nabove the crossover"
 wire {3600 -300} {3760 -300} {3760 -470} {3900 -470} R1.p
 wire R1.m CI.p

@@ -148,7 +148,8 @@ the levels above are hand-written SPICE. Every ratio is built from separate unit
 because at the ss and ff corners the kit's models do not scale an nf>1 device like its unit fingers.
 
 C2 and C1 are square MIM capacitors sized with the extracted wiring of the drawn stage. C1 (13.4 um)
-puts C2/C1 near 3.9, well over its critical value of about 2.9, and the amplitude loops take the excess
+puts C2/C1 near 3.9, well over the critical ratio of about 2.9 that the first circuit showed (a
+scratch estimate on the schematic; runs/critical.md is to be remade from a commit), and the amplitude loops take the excess
 back: each aux lowers its stage's gain until the sensor current it watches matches 6/7 of an sbias
 unit in the detector's scale. The aux and the detector are core cells outside the drawn stage. While en
 is low a0 is held at vkick, the other five ring nodes at vmid, each loop's control at vkick (aux nearly

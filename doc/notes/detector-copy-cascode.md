@@ -10,5 +10,5 @@ Each copy now has a cascode (W=4 L=0.5) biased by a local vcp made the way the s
 (one sbias unit into a W=1 L=5 PMOS diode). With the same reference the sensor peak went from 13.4 to
 23.6 uA, and the reference was then scaled down to 3.9/4 of an sbias unit.
 
-The figures come from scratch osc runs at tt with saved detector currents, which are not kept under
-runs/.
+The figures come from scratch osc runs at tt with saved detector currents (schematic cells,
+extracted stage), which are not kept under runs/.

@@ -11,4 +11,6 @@ Each half is now four equal units with one more unit as its copy, and the refere
 PMOS units on one sbias unit. With 7/8 the sensor peak was 20.0 uA at tt, 16.8 and 24.5 uA at ss_cold
 and ss_hot, and 16.3 and 24.5 uA at ff_cold and ff_hot, within 3 percent of the PTAT law.
 
-The figures come from scratch osc runs of the working tree at code 64, which are not kept under runs/.
+The figures come from scratch osc runs of the working tree at code 64 (schematic cells, extracted
+stage), which are not kept under runs/. The signoff run of commit f209647 gave 19.5 uA at tt and 15.8 to
+24.0 uA over the corners with the 6/7 reference.

@@ -1,7 +1,7 @@
 # Amplitude loops under mismatch: the pins still clip
 
 The first mismatch record with the amplitude loops (runs/mismatch-1.md, commit 4e3eba0, osc at tt
-over the 30 fixed-seed samples) has 29 rings running where the circuit without loops had 22. The
+over the 30 fixed-seed samples, schematic cells with the extracted stage) has 29 rings running where the circuit without loops had 22. The
 loops hold the mean sensor peak between 13.7 and 21.6 uA, but the three currents of one sample still
 differ by up to 41 percent and their phases by up to 16 degrees.
 
