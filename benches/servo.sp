@@ -20,10 +20,10 @@ vcode0 code0 0 0
 xdac vdda 0 iref code6 code5 code4 code3 code2 code1 code0 nbias bias_comp sbias taphase_dac
 xvmid vdda 0 vmid vpin vkick b0 b1 b2 p0 p1 p2 n0 n1 n2 taphase_vmid
 
-* the ring as in the core
-xstage0 vdda 0 a0 b0 nbias sbias a1 p0 n0 vmid b0 r0 e1_0 e2_0 taphase_stage
-xstage1 vdda 0 a1 b1 nbias sbias a2 p2 n2 vmid b1 r1 e1_1 e2_1 taphase_stage
-xstage2 vdda 0 a2 b2 nbias sbias a0 p1 n1 vmid b2 r2 e1_2 e2_2 taphase_stage
+* the ring as in the core, each aux at half its tail (vagc at vmid), near where its loop holds it
+xstage0 vdda 0 a0 b0 nbias sbias a1 p0 n0 vmid b0 r0 e1_0 e2_0 vmid taphase_stage
+xstage1 vdda 0 a1 b1 nbias sbias a2 p2 n2 vmid b1 r1 e1_1 e2_1 vmid taphase_stage
+xstage2 vdda 0 a2 b2 nbias sbias a0 p1 n1 vmid b2 r2 e1_2 e2_2 vmid taphase_stage
 vsense_n0 n0 0 0.9
 vsense_n1 n1 0 0.9
 vsense_n2 n2 0 0.9

@@ -29,8 +29,9 @@ vs5 s5 0 0.9
 cspare1 b_spare1 0 1p
 cspare2 b_spare2 0 1p
 
-* The stage's follower loop, broken at inn by a DC-closed, AC-open pair
-xstage vdda 0 a_loop b_loop nbias sbias next_loop sp_loop sn_loop vmid inn_loop rep_loop e1_loop e2_loop taphase_stage
+* The stage's follower loop, broken at inn by a DC-closed, AC-open pair. vagc sits at vmid, the aux
+* at half its tail, near where its loop holds it.
+xstage vdda 0 a_loop b_loop nbias sbias next_loop sp_loop sn_loop vmid inn_loop rep_loop e1_loop e2_loop vmid taphase_stage
 lbreak b_loop inn_loop 1e3
 cinject inn_loop inject 1e3
 vinject inject 0 dc 0 ac 1

@@ -4,10 +4,10 @@ set cell_name taphase_stage
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 
 # Ports in the order of the schematic's subcircuit
-set ports {vdda vssa a b nbias sbias o_next o_sp o_sn vmid inn o_rep e1 e2}
+set ports {vdda vssa a b nbias sbias o_next o_sp o_sn vmid inn o_rep e1 e2 vagc}
 
 # Devices: type, unit width and length, drain, gate, source
-# A split device (M1, M2, M14, M15) lists the width of one of its units.
+# A split device (M1, M2, M14, M15, MS1, MS2, MA1, MA2) lists the width of one of its units.
 set devices {
     ota_M1   {nfet 8    0.5  d1     a      tail}
     ota_M2   {nfet 8    0.5  d2     inn    tail}
@@ -61,24 +61,42 @@ set devices {
     gl_M6    {nfet 1    1    tail2  nbias  vssa}
     gl_M7    {pfet 2    0.5  dv     dv     vdda}
     gl_M8    {pfet 2    0.5  a      dv     vdda}
+    aux_MS1  {nfet 3    0.5  vdda   vagc   cs}
+    aux_MS2  {nfet 3    0.5  sp     vmid   cs}
+    aux_MST  {nfet 1    1    cs     nbias  vssa}
+    aux_MP1  {pfet 2    1    sp     sp     vdda}
+    aux_MP2  {pfet 2    1    sn     sp     vdda}
+    aux_MN1  {nfet 1    1    sn     sn     vssa}
+    aux_MN2  {nfet 1    1    atail  sn     vssa}
+    aux_MA1  {nfet 3    0.5  da     a      atail}
+    aux_MA2  {nfet 3    0.5  o_next b      atail}
+    aux_MA3  {pfet 1    0.3  da     da     vdda}
+    aux_MA4  {pfet 1    0.3  o_next da     vdda}
 }
 
 # Rows from the bottom up, one unit for each name. Every row gets a dummy at both ends, and the rows
 # of one type must follow each other. The halves of the fast sink flank the main pair in one band
 # below the well edge, under the fast mirror, so that d1, d2, n1 and n2 only cross that edge. M40
-# sits beside M37 in the bias row to keep the fast sink short.
+# sits beside M37 in the bias row to keep the fast sink short. The aux's steering and aux pairs flank
+# the sensor pair, which shares their a input, over their tails, which are flipped so that cs and
+# atail face the pairs' sources.
 set rows {
     tails           nfet {gl_M5 ota_M3 ota_M16 ota_M3 ota_M16 ota_M3 ota_M16 ota_M3 ota_M16 gl_M6}
     tails_bias      nfet {ota_M16 ota_M3 ota_M16 ota_M3 ota_M37 ota_M40 ota_M3 ota_M16 ota_M3 ota_M16}
     tails_sensor    nfet {ota_M16 ota_M16 ota_M16 ota_M16 ota_M16 ota_M16 ota_M16 ota_M16}
     sink            nfet {ota_M33 ota_M35 ota_M33 ota_M35 ota_M29 ota_M43 ota_M31 ota_M35 ota_M33 ota_M35 ota_M33}
     sink_cascode    nfet {ota_M34 ota_M36 ota_M34 ota_M36 ota_M30 ota_M44 ota_M32 ota_M36 ota_M34 ota_M36 ota_M34}
+    aux_tails       nfet {aux_MST aux_MN1 aux_MST aux_MN2 aux_MST}
+    aux_steering    nfet {aux_MS1 aux_MS2 aux_MS2 aux_MS1}
     sensor_pair     nfet {ota_M14 ota_M15 ota_M15 ota_M14}
+    aux_pair        nfet {aux_MA1 aux_MA2 aux_MA2 aux_MA1}
     load_pairs      nfet {gl_M1 gl_M4 gl_M1 gl_M4 gl_M2 gl_M3 gl_M4 gl_M1 gl_M4 gl_M1}
     fast_sink_left  nfet {ota_M11 ota_M10}
     main_pair       nfet {ota_M1 ota_M2 ota_M2 ota_M1}
     fast_sink_right nfet {ota_M12 ota_M13}
     fast_mirror     pfet {ota_M6 ota_M5 ota_M4 ota_M7 ota_M8 ota_M9}
+    steering_mirror pfet {aux_MP1 aux_MP2}
+    aux_mirror      pfet {aux_MA3 aux_MA4}
     load_mirror     pfet {gl_M8 gl_M7 ota_M38 ota_M39}
     source          pfet {ota_M21 ota_M23 ota_M21 ota_M23 ota_M17 ota_M25 ota_M41 ota_M27 ota_M19 ota_M23 ota_M21 ota_M23 ota_M21}
     cascode         pfet {ota_M22 ota_M24 ota_M22 ota_M24 ota_M18 ota_M26 ota_M42 ota_M28 ota_M20 ota_M24 ota_M22 ota_M24 ota_M22}
@@ -93,13 +111,13 @@ set capacitors {
     c1 {13.4 a vssa}
 }
 
-# Internal nets that join neighbouring rows get a metal 3 strap over the devices instead of a spine.
+# Internal nets get a metal 3 strap over the devices instead of a spine.
 # In a channel their tracks lie next to the devices, in this order, and a diode on one of them joins
 # its drain to its gate inside the unit.
-set local_nets {d1 n1 n2 d2 h7 g5}
+set local_nets {d1 n1 n2 d2 h7 g5 cs atail sp sn da}
 
 # Rows whose gates are contacted from below, with their source-drain channel above them
-set flipped_rows {main_pair fast_mirror}
+set flipped_rows {main_pair fast_mirror aux_tails}
 
 # Drains on these nets keep a quarter of their metal 1, at the end towards their track, so that
 # less of it runs beside the source
@@ -107,7 +125,7 @@ set short_drains {d1 d2 n1 n2}
 set drain_cover 25
 
 # Rows drawn side by side in one band, from the left
-set beside {{fast_sink_left main_pair fast_sink_right}}
+set beside {{fast_sink_left main_pair fast_sink_right} {aux_steering sensor_pair aux_pair} {steering_mirror aux_mirror}}
 
 # Bands holding one of these rows share one centre line, that of the widest of them
 set centred {main_pair fast_mirror}

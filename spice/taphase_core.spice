@@ -5,26 +5,15 @@
 
 * ring stages as drawn: o_next of each stage drives the next a node, inn closes its follower on b
 * Each stage leads the one before it by 120 degrees, so stage 2 carries phase 1.
-xstage0 vdda vssa a0 b0 nbias sbias a1 iout_p0 iout_n0 vmid b0 r0 e1_0 e2_0 taphase_stage
-xstage1 vdda vssa a1 b1 nbias sbias a2 iout_p2 iout_n2 vmid b1 r1 e1_1 e2_1 taphase_stage
-xstage2 vdda vssa a2 b2 nbias sbias a0 iout_p1 iout_n1 vmid b2 r2 e1_2 e2_2 taphase_stage
+xstage0 vdda vssa a0 b0 nbias sbias a1 iout_p0 iout_n0 vmid b0 r0 e1_0 e2_0 vagc0 taphase_stage
+xstage1 vdda vssa a1 b1 nbias sbias a2 iout_p2 iout_n2 vmid b1 r1 e1_1 e2_1 vagc1 taphase_stage
+xstage2 vdda vssa a2 b2 nbias sbias a0 iout_p1 iout_n1 vmid b2 r2 e1_2 e2_2 vagc2 taphase_stage
 
-* Amplitude loops. Aux k lowers the o_next gain of stage k; agc k reads the sensor of the node that
-* aux k feeds, so each loop sets one node's amplitude and the three do not fight.
-xaux0 vdda vssa nbias vagc0 vmid a0 b0 a1 taphase_aux
-xaux1 vdda vssa nbias vagc1 vmid a1 b1 a2 taphase_aux
-xaux2 vdda vssa nbias vagc2 vmid a2 b2 a0 taphase_aux
+* Amplitude loops. The aux inside stage k lowers its o_next gain; agc k reads the sensor of the node
+* that stage k feeds, so each loop sets one node's amplitude and the three do not fight.
 xagc0 vdda vssa en enb sbias e1_1 e2_1 vkick vagc0 taphase_agc
 xagc1 vdda vssa en enb sbias e1_2 e2_2 vkick vagc1 taphase_agc
 xagc2 vdda vssa en enb sbias e1_0 e2_0 vkick vagc2 taphase_agc
-
-* estimated wire loads from the aux cells, which sit outside the drawn stages, to the a and b nodes
-cw_aux_a0 a0 vssa 10f
-cw_aux_a1 a1 vssa 10f
-cw_aux_a2 a2 vssa 10f
-cw_aux_b0 b0 vssa 10f
-cw_aux_b1 b1 vssa 10f
-cw_aux_b2 b2 vssa 10f
 
 * a-node servos: each holds its a node's average at vmid against the o_next offset of the stage before
 xservo0 vdda vssa en enb sbias vmid vmid a0 a0 taphase_servo

@@ -23,7 +23,7 @@ Supply 1.7 to 1.9 V, -20 to 85 C.
                  |  -> r0 -> [balance0]  |  -> r1 -> [balance1]  |  -> r2 -> [balance2]
                  |     (trims e1/e2)     |                       |
                  iout_p0/n0              iout_p2/n2              iout_p1/n1
- [aux k]: +g(a_k - b_k) into a_k+1, tail steered by vagc_k
+ [aux k], inside stage k: +g(a_k - b_k) into a_k+1, tail steered by vagc_k
  [agc k]: rectifies stage k+1's e1/e2 replica against 6/7 sbias unit, PI on a MIM --> vagc_k
  r0 -||- pass0, vpin --> [comp] --> clk_osc  (dummy comparators load r1 and r2)
 ```
@@ -139,8 +139,8 @@ alone. The sensor peak then does not follow the calibration code.
 | taphase_servo | `xschem/taphase_servo.sch` | a-node servo: 60 nA integrator on a 0.34 pF MIM, trim transconductor of +-2.2 uA into the a node, preset to vmid while en is low |
 | taphase_balance | `xschem/taphase_balance.sch` | sensor balance servo: the same integrator on a 0.65 pF MIM, trim pair of +-2.2 uA sinking from the two sensor diodes |
 | taphase_vmid | `xschem/taphase_vmid.sch` | three res_high_po dividers: vmid and vkick = vmid + 90 mV for the ring and its three b legs, vpin (the same ratio at half the resistance) for the three iout_p legs and the replicas, both with MIM decoupling, and vreturn for the three iout_n legs, which sit at the receiver's 0.9 V |
-| taphase_stage | `spice/taphase_stage.spice`, `layout/taphase_stage.tcl` | one OTA, its a-node load, C1 and C2, drawn in Magic (common-centroid pairs, interdigitated mirrors with dummies) |
-| taphase_core | `spice/taphase_core.spice` | three stages, three amplitude loops (aux and agc), three a-node servos, three balance servos on the replicas r0, r1 and r2 (100 kOhm and 0.8 pF to vpin, brought out as ports), six clamp gates, tail switches |
+| taphase_stage | `spice/taphase_stage.spice`, `layout/taphase_stage.tcl` | one OTA, its a-node load, its aux, C1 and C2, drawn in Magic (common-centroid pairs, interdigitated mirrors with dummies) |
+| taphase_core | `spice/taphase_core.spice` | three stages, the three amplitude detectors (agc) that steer the stages' aux, three a-node servos, three balance servos on the replicas r0, r1 and r2 (100 kOhm and 0.8 pF to vpin, brought out as ports), six clamp gates, tail switches |
 | taphase | `spice/taphase.spice` | core, DAC, vmid, the comparator on r0 and two dummy comparators on r1 and r2, each fed through 1 pF onto 300 kOhm to vpin |
 
 The schematics are written by the Tcl scripts in `xschem/gen/` (each schematic names its script), and
@@ -151,7 +151,7 @@ C2 and C1 are square MIM capacitors sized with the extracted wiring of the drawn
 puts C2/C1 near 3.9, well over the critical ratio of about 2.9 that the first circuit showed (a
 scratch estimate on the schematic; runs/critical.md is to be remade from a commit), and the amplitude loops take the excess
 back: each aux lowers its stage's gain until the sensor current it watches matches 6/7 of an sbias
-unit in the detector's scale. The aux and the detector are core cells outside the drawn stage. While en
+unit in the detector's scale. The aux is drawn inside the stage, and the detector is a core cell. While en
 is low a0 is held at vkick, the other five ring nodes at vmid, each loop's control at vkick (aux nearly
 off) and every tail is off. When en rises, about 64% of the kick offset lands in the oscillating mode
 and the ring grows with its whole excess until the loops take hold.
@@ -167,9 +167,11 @@ and r2 in the same way, so the three balance loops stay equal, and the ring node
 
 ![Ring stage layout](doc/stage_layout.png)
 
-The drawn ring stage as `make layout` draws it: the PMOS rows at the top, the NMOS rows below them, the
-wiring channel to their right, and C1 (upper) and C2 (lower) at the right edge. Its extracted wiring and the capacitor sides are in
-`doc/notes/stage-extracted-loads.md`.
+The drawn ring stage as `make layout` draws it (99.9 um by 153.5 um): the PMOS rows at the top, the
+NMOS rows below them, the wiring channel to their right, and C1 (upper) and C2 (lower) at the right
+edge. The aux pair and its steering pair flank the sensor pair, their tails lie in the row below
+them, and the aux's two PMOS mirrors lie beside each other just above the fast mirror. The stage's
+extracted wiring and the capacitor sides are in `doc/notes/stage-extracted-loads.md`.
 
 Design failures met on the way, with their causes and fixes, are in `doc/notes/`. The review tables
 are in `doc/design_review.rst`.

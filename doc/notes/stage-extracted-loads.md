@@ -1,10 +1,10 @@
 # Extracted loads of the drawn ring stage
 
-The ring stage `taphase_stage` (one OTA, its a-node load, C1 and C2) is drawn by
-`layout/taphase_stage.tcl`, and the core instantiates it three times. Every bench that includes the core
+The ring stage `taphase_stage` (one OTA, its a-node load, the amplitude loop's aux, C1 and C2) is drawn
+by `layout/taphase_stage.tcl`, and the core instantiates it three times. Every bench that includes the core
 simulates the stage as Magic extracts it, with capacitance only. The core therefore carries no estimated
-wire loads on the a and b nodes, and the OTA none on its mirror nodes. The 20 fF loads on the sensor pins
-stay in the core, because the wires from the stages to the pins are not drawn yet.
+wire loads on the a and b nodes, and the OTA and the aux none on their inner nodes. The 20 fF loads on
+the sensor pins stay in the core, because the wires from the stages to the pins are not drawn yet.
 
 ## Layout of the fast nodes
 
@@ -93,3 +93,28 @@ ss_cold and ff_hot.
 The figures come from `signoff extract`, `signoff run signoff/taphase_stage.toml`, `signoff sim
 signoff/taphase.toml osc --corner tt --samples 0` and scratch AC runs of one stage, none of them kept
 under runs/.
+
+## The aux in the stage
+
+The aux (`taphase_aux`) is drawn inside the stage. Its steering pair and its aux pair, each W=6 as two
+W=3 units in a common-centroid row, flank the sensor pair, whose a input the aux pair shares. The
+three nbias units of the steering tail and the 1:1 tail mirror are interdigitated in the row below,
+which is flipped so that cs and atail face the pairs' sources. The two PMOS mirrors sit side by side
+just above the fast mirror. The inner nets cs, atail, sp, sn and da are strapped like the fast nodes,
+and the core no longer carries the 10 fF estimates on each a and b node. The stage grew from 98.9 um
+by 133.9 um to 99.9 um by 153.5 um.
+
+The table compares the extracted wiring of the stage with and without the aux, at the committed
+capacitor sides. A ring a node carries the o_next of one stage and the a of the next.
+
+| node | without the aux (fF) | with the aux (fF) |
+|---|---|---|
+| a | 52.7 | 60.5 |
+| b | 85.1 | 91.5 |
+| o_next | 12.3 | 25.0 |
+| d1, d2 | 6.2, 6.3 | 6.4, 6.8 |
+| n1, n2 | 3.1, 3.6 | 3.7, 4.2 |
+| e1, e2 | 47.5, 42.9 | 50.8, 48.2 |
+
+Each ring a node then carries 85.5 fF of extracted wiring, against 75.0 fF with the 10 fF estimate,
+and each b node 91.5 fF against 95.1 fF. The aux's own nets carry 10 to 14 fF each.
