@@ -118,3 +118,25 @@ capacitor sides. A ring a node carries the o_next of one stage and the a of the 
 
 Each ring a node then carries 85.5 fF of extracted wiring, against 75.0 fF with the 10 fF estimate,
 and each b node 91.5 fF against 95.1 fF. The aux's own nets carry 10 to 14 fF each.
+
+The osc bench at code 64 compares the core with the aux outside the stage and its estimates (commit
+065e06e) against the stage with the aux drawn inside.
+
+| figure | tt, aux outside | tt, aux inside | ss_cold, outside | ss_cold, inside | ff_hot, outside | ff_hot, inside |
+|---|---|---|---|---|---|---|
+| sensor_peak_ua | 19.54 | 19.39 | 16.41 | 16.31 | 23.87 | 23.67 |
+| thd_dbc | -42.9 | -44.4 | -37.5 | -38.2 | -40.9 | -40.5 |
+| startup_us | 0.284 | 0.291 | 0.325 | 0.312 | 0.249 | 0.254 |
+| a_dc_err_mv | 3.6 | 3.6 | 4.8 | 4.7 | 2.8 | 2.8 |
+| pin_dc_err_mv | 31.0 | 30.8 | 39.0 | 37.5 | 23.1 | 23.3 |
+| f_osc_mhz | 22.67 | 22.93 | 18.39 | 18.57 | 27.18 | 27.50 |
+
+The frequency rises by about 1% at every corner run. The agc bench at tt gives an overshoot of 2.9% and a
+settling time of 0.89 us, against 3.1% and 0.93 us before. The stage row gives 89.8 to 90.8 degrees over
+tt, ss_cold and ff_hot, against 90.3 to 91.2 degrees before, and the servo bench at tt gives the a-node
+loop 87.6 degrees at 218 kHz and the balance loop 71.2 degrees at 245 kHz, with each aux at half its
+tail.
+
+These figures come from `signoff extract`, `signoff run signoff/taphase_stage.toml` and `signoff sim
+signoff/taphase.toml` with `--samples 0` for the osc, agc and servo benches, on this branch and on an
+export of commit 065e06e, none of them kept under runs/.
