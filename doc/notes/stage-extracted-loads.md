@@ -135,8 +135,8 @@ The frequency rises by about 1% at every corner run. The agc bench at tt gives a
 settling time of 0.89 us, against 3.1% and 0.93 us before. The stage row gives 89.8 to 90.8 degrees over
 tt, ss_cold and ff_hot, against 90.3 to 91.2 degrees before, and the servo bench at tt gives the a-node
 loop 87.6 degrees at 218 kHz and the balance loop 71.2 degrees at 245 kHz, with each aux at half its
-tail.
+tail, against 86.9 degrees at 225 kHz and 71.1 degrees at 245 kHz with no aux in that bench.
 
 These figures come from `signoff extract`, `signoff run signoff/taphase_stage.toml` and `signoff sim
-signoff/taphase.toml` with `--samples 0` for the osc, agc and servo benches, on this branch and on an
-export of commit 065e06e, none of them kept under runs/.
+signoff/taphase.toml` with `--samples 0` for the osc, agc and servo benches, on the stage with the aux
+and on commit 065e06e, none of them kept under runs/.
