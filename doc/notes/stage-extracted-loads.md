@@ -1,10 +1,10 @@
 # Extracted loads of the drawn ring stage
 
-The ring stage `taphase_stage` (one OTA, its a-node load, C1 and C2) is drawn by
-`layout/taphase_stage.tcl`, and the core instantiates it three times. Every bench that includes the core
+The ring stage `taphase_stage` (one OTA, its a-node load, the amplitude loop's aux, C1 and C2) is drawn
+by `layout/taphase_stage.tcl`, and the core instantiates it three times. Every bench that includes the core
 simulates the stage as Magic extracts it, with capacitance only. The core therefore carries no estimated
-wire loads on the a and b nodes, and the OTA none on its mirror nodes. The 20 fF loads on the sensor pins
-stay in the core, because the wires from the stages to the pins are not drawn yet.
+wire loads on the a and b nodes, and the OTA and the aux none on their inner nodes. The 20 fF loads on
+the sensor pins stay in the core, because the wires from the stages to the pins are not drawn yet.
 
 ## Layout of the fast nodes
 
@@ -93,3 +93,50 @@ ss_cold and ff_hot.
 The figures come from `signoff extract`, `signoff run signoff/taphase_stage.toml`, `signoff sim
 signoff/taphase.toml osc --corner tt --samples 0` and scratch AC runs of one stage, none of them kept
 under runs/.
+
+## The aux in the stage
+
+The aux (`taphase_aux`) is drawn inside the stage. Its steering pair and its aux pair, each W=6 as two
+W=3 units in a common-centroid row, flank the sensor pair, whose a input the aux pair shares. The
+three nbias units of the steering tail and the 1:1 tail mirror are interdigitated in the row below,
+which is flipped so that cs and atail face the pairs' sources. The two PMOS mirrors sit side by side
+just above the fast mirror. The inner nets cs, atail, sp, sn and da are strapped like the fast nodes,
+and the core no longer carries the 10 fF estimates on each a and b node. The stage grew from 98.9 um
+by 133.9 um to 99.9 um by 153.5 um.
+
+The table compares the extracted wiring of the stage with and without the aux, at the committed
+capacitor sides. A ring a node carries the o_next of one stage and the a of the next.
+
+| node | without the aux (fF) | with the aux (fF) |
+|---|---|---|
+| a | 52.7 | 60.5 |
+| b | 85.1 | 91.5 |
+| o_next | 12.3 | 25.0 |
+| d1, d2 | 6.2, 6.3 | 6.4, 6.8 |
+| n1, n2 | 3.1, 3.6 | 3.7, 4.2 |
+| e1, e2 | 47.5, 42.9 | 50.8, 48.2 |
+
+Each ring a node then carries 85.5 fF of extracted wiring, against 75.0 fF with the 10 fF estimate,
+and each b node 91.5 fF against 95.1 fF. The aux's own nets carry 10 to 14 fF each.
+
+The osc bench at code 64 compares the core with the aux outside the stage and its estimates (commit
+065e06e) against the stage with the aux drawn inside.
+
+| figure | tt, aux outside | tt, aux inside | ss_cold, outside | ss_cold, inside | ff_hot, outside | ff_hot, inside |
+|---|---|---|---|---|---|---|
+| sensor_peak_ua | 19.54 | 19.39 | 16.41 | 16.31 | 23.87 | 23.67 |
+| thd_dbc | -42.9 | -44.4 | -37.5 | -38.2 | -40.9 | -40.5 |
+| startup_us | 0.284 | 0.291 | 0.325 | 0.312 | 0.249 | 0.254 |
+| a_dc_err_mv | 3.6 | 3.6 | 4.8 | 4.7 | 2.8 | 2.8 |
+| pin_dc_err_mv | 31.0 | 30.8 | 39.0 | 37.5 | 23.1 | 23.3 |
+| f_osc_mhz | 22.67 | 22.93 | 18.39 | 18.57 | 27.18 | 27.50 |
+
+The frequency rises by about 1% at every corner run. The agc bench at tt gives an overshoot of 2.9% and a
+settling time of 0.89 us, against 3.1% and 0.93 us before. The stage row gives 89.8 to 90.8 degrees over
+tt, ss_cold and ff_hot, against 90.3 to 91.2 degrees before, and the servo bench at tt gives the a-node
+loop 87.6 degrees at 218 kHz and the balance loop 71.2 degrees at 245 kHz, with each aux at half its
+tail, against 86.9 degrees at 225 kHz and 71.1 degrees at 245 kHz with no aux in that bench.
+
+These figures come from `signoff extract`, `signoff run signoff/taphase_stage.toml` and `signoff sim
+signoff/taphase.toml` with `--samples 0` for the osc, agc and servo benches, on the stage with the aux
+and on commit 065e06e, none of them kept under runs/.
