@@ -1,4 +1,4 @@
-taphase servo bench: a-node and sensor balance servo loops, broken at their integrator inputs
+taphase servo bench: a-node, sensor balance and pin servo loops, broken at their integrator inputs
 .include spice/taphase_stage.spice
 
 * supply and PTAT reference current
@@ -50,7 +50,7 @@ xcpass2 r2 pass2 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
 xrpass2 pass2 vpin 0 sky130_fd_pr__res_high_po_0p35 L=324 mult=1
 xcomp_dummy2 vdda 0 pass2 vpin bias_comp dummy2 taphase_comp
 
-* Stage 0's two servos sense through DC-closed, AC-open breaks on both integrator inputs: the
+* Stage 0's three servos sense through DC-closed, AC-open breaks on both integrator inputs: the
 * inductors hold the operating point, the capacitors inject the test signal on the sensed input and
 * hold the reference input still. The reference is broken too because the b legs move vmid with the
 * ring's common mode, which would close a second loop around the integrator.
@@ -66,14 +66,27 @@ cinject_r r0_sense inject_r 1e3
 vinject_r inject_r 0 dc 0 ac 1
 lbreak_rp vpin vpin_sense 1e3
 chold_rp vpin_sense 0 1e3
+xpin_servo0 vdda 0 en enb sbias vmid_psense vkick p0_sense p0 taphase_pin_servo
+lbreak_p p0 p0_sense 1e3
+cinject_p p0_sense inject_p 1e3
+vinject_p inject_p 0 dc 0 ac 1
+lbreak_pm vmid vmid_psense 1e3
+chold_pm vmid_psense 0 1e3
 xservo1 vdda 0 en enb sbias vmid vmid a1 a1 taphase_servo
 xservo2 vdda 0 en enb sbias vmid vmid a2 a2 taphase_servo
 xbalance1 vdda 0 en enb sbias vmid r1 vpin e1_1 e2_1 taphase_balance
 xbalance2 vdda 0 en enb sbias vmid r2 vpin e1_2 e2_2 taphase_balance
+xpin_servo1 vdda 0 en enb sbias vmid vkick p1 p1 taphase_pin_servo
+xpin_servo2 vdda 0 en enb sbias vmid vkick p2 p2 taphase_pin_servo
+
+* The three integrating loops per stage make the operating point stiff; without a start near vmid
+* on the pins, gmin and source stepping fail and the transient op can settle a servo on its rail.
+.nodeset v(p0)=0.9 v(p1)=0.9 v(p2)=0.9 v(p0_sense)=0.9
 
 .control
 * each loop alone: the other injection is shorted for AC
 alter vinject_r ac = 0
+alter vinject_p ac = 0
 ac dec 40 1k 100meg
 let a_servo_gain = -(v(a0) - v(vmid))/v(a0_sense)
 set wr_singlescale
@@ -84,5 +97,10 @@ alter vinject_r ac = 1
 ac dec 40 1k 100meg
 let balance_gain = -(v(r0) - v(vpin))/v(r0_sense)
 wrdata servo_balance.dat balance_gain
+alter vinject_r ac = 0
+alter vinject_p ac = 1
+ac dec 40 1k 100meg
+let pin_servo_gain = -v(p0)/v(p0_sense)
+wrdata servo_pin.dat pin_servo_gain
 .endc
 .end

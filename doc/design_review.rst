@@ -479,3 +479,58 @@ Checked and found sound by the review: the loop's sign, the aux range at nominal
 -45 dBc). C2/C1 of 3.9 is 1.34 to 1.39 times the nominal critical ratio, above the plan's band of 1.1
 to 1.2, which was meant for the worst critical ratio over the corners and samples; that sweep is to be
 remade (``recorded_sweeps``).
+
+Review of the pin servos
+------------------------
+
+A DC servo on each iout_p pin (taphase_pin_servo, a resistor into a Miller integrator and a trim
+pair into the pin) was reviewed against the specification and the plan alone, with the first cut's
+figures. The reviewer ran small hand models and no project bench. Four of its five cases were
+serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 47
+     - A balance servo at the end of its trim leaves the replica up to 2.2 uA off, on a 4.9 uA peak;
+       the amplitude detector reads the sensor diodes, so it reads that stage about 10% high and its
+       loop holds the stage about 8% below the mean, past the 5% row.
+     - serious
+     - Open. A balance servo rebuilt on the pin servo's integrator with a trim of 6 sbias units met
+       the servo rows but let the ring die at tt in the osc bench (design note "Sensor pins: a DC servo
+       on each pin", section on the balance servo), so it was not kept; the pin servo takes the pin's share, the detector's share stays.
+     - osc over the 30 samples (``amp_err_pct``, ``replica_dc_mv``)
+   * - 48
+     - A pin 94 mV off after 4 us in one of four scratch samples: the pin loop follows a balance
+       servo that is still slewing towards its limit.
+     - serious
+     - Partly: the pin servo's trim now starts balanced (49) and its OTA keeps its input range over
+       the start-up transient; the balance servo still slews.
+     - osc over the 30 samples (``pin_dc_err_mv``)
+   * - 49
+     - The first cut's fixed 12-unit source waited on a one-unit PMOS diode while the 24-unit sink
+       came up at once, so each pin was pulled to the low rail for 0.2 to 0.4 us after en and the
+       integrator wound up.
+     - serious
+     - The trim is now one pair on 12 units whose vo side sources into the pin through a PMOS
+       mirror and whose vkick side sinks from it, so both halves come from one tail.
+     - osc at every corner (``startup_us``, ``pin_dc_err_mv``)
+   * - 50
+     - The iout_n pins carry the same gain-4 copies and 150 kOhm legs and get no servo.
+     - serious
+     - None: the complements are returned to the receiver's 0.9 V virtual ground, which sets their
+       DC; the bench feeds them so and the rows judge the electrode pins. A receiver without such a
+       ground would need three more servos.
+     - none
+   * - 51
+     - The first cut's source copies (W=1 L=4 from a W=1 L=4 diode) needed about 0.5 V of VSD,
+       about all that is left at ss_hot and 1.7 V under a 1.16 V pin peak.
+     - moderate
+     - As 49: the source is a W=4 L=1 mirror of the pair's drain current.
+     - osc at ss_hot and the crossings (``pin_dc_err_mv``, ``thd_dbc``)

@@ -48,6 +48,13 @@ xcrep0 r0 vpin sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 xcrep1 r1 vpin sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 xcrep2 r2 vpin sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 
+* Pin DC servos. The balance servos null each unit replica, but the gain-4 output copies carry
+* their own mismatch, a few uA into a 150 kOhm leg, and the balance trims run out of range in some
+* samples; each pin servo integrates its pin against vmid and trims the pin itself.
+xpin_servo0 vdda vssa en enb sbias vmid vkick iout_p0 iout_p0 taphase_pin_servo
+xpin_servo1 vdda vssa en enb sbias vmid vkick iout_p1 iout_p1 taphase_pin_servo
+xpin_servo2 vdda vssa en enb sbias vmid vkick iout_p2 iout_p2 taphase_pin_servo
+
 * enable inverter, minimum size: it drives only the switch gates on enb
 xmen_p enb en vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmen_n enb en vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

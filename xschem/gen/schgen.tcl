@@ -96,13 +96,15 @@ proc schgen::note {x y string flip {where below}} {
     text [expr {$x + $dx}] [expr {$y + $dy}] $string 0.2 $flip
 }
 
-# Options of a device: -flip mirrors it, -note gives the place of its note
+# Options of a device: -flip mirrors it, -lvt takes the low-threshold device, -note gives the
+# place of its note
 proc schgen::options {list} {
-    set options [dict create flip 0 note below]
+    set options [dict create flip 0 note below lvt 0]
     while {[llength $list]} {
         set list [lassign $list key]
         switch -- $key {
             -flip {dict set options flip 1}
+            -lvt {dict set options lvt 1}
             -note {set list [lassign $list value]; dict set options note $value}
             default {error "schgen: unknown option $key"}
         }
@@ -115,7 +117,7 @@ proc schgen::options {list} {
 proc schgen::mos {kind name x y nets W L note args} {
     variable area
     set flip [dict get [options $args] flip]
-    set model ${kind}fet_01v8
+    set model ${kind}fet_01v8[expr {[dict get [options $args] lvt] ? "_lvt" : ""}]
     inst sky130_fd_pr/$model.sym $x $y \
         "name=$name\nL=$L\nW=$W\nnf=1\nmult=1\n$area\nmodel=$model\nspiceprefix=X\n" $flip
     lassign $nets d g s b

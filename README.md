@@ -137,10 +137,11 @@ alone. The sensor peak then does not follow the calibration code.
 | taphase_dac | `xschem/taphase_dac.sch` | 74 base units and binary weights 1 to 64, PMOS steering, one 9-unit nbias diode |
 | taphase_comp | `xschem/taphase_comp.sch` | NMOS pair with mirror load, PMOS common source, kit buffer |
 | taphase_servo | `xschem/taphase_servo.sch` | a-node servo: 60 nA integrator on a 0.34 pF MIM, trim transconductor of +-2.2 uA into the a node, preset to vmid while en is low |
-| taphase_balance | `xschem/taphase_balance.sch` | sensor balance servo: the same integrator on a 0.65 pF MIM, trim pair of +-2.2 uA sinking from the two sensor diodes |
+| taphase_balance | `xschem/taphase_balance.sch` | sensor balance servo: 3 MOhm into a Miller integrator on 0.9 pF against vpin, trim pair of 6 sbias units (+-6.6 uA) sinking from the two sensor diodes, preset to vkick while en is low |
+| taphase_pin_servo | `xschem/taphase_pin_servo.sch` | sensor pin DC servo: 3 MOhm into a Miller integrator on 1.4 pF against vmid, trim pair of 12 sbias units (+-13 uA) into the pin, one side through a PMOS mirror, preset to vkick while en is low |
 | taphase_vmid | `xschem/taphase_vmid.sch` | three res_high_po dividers: vmid and vkick = vmid + 90 mV for the ring and its three b legs, vpin (the same ratio at half the resistance) for the three iout_p legs and the replicas, both with MIM decoupling, and vreturn for the three iout_n legs, which sit at the receiver's 0.9 V |
 | taphase_stage | `spice/taphase_stage.spice`, `layout/taphase_stage.tcl` | one OTA, its a-node load, C1 and C2, drawn in Magic (common-centroid pairs, interdigitated mirrors with dummies) |
-| taphase_core | `spice/taphase_core.spice` | three stages, three amplitude loops (aux and agc), three a-node servos, three balance servos on the replicas r0, r1 and r2 (100 kOhm and 0.8 pF to vpin, brought out as ports), six clamp gates, tail switches |
+| taphase_core | `spice/taphase_core.spice` | three stages, three amplitude loops (aux and agc), three a-node servos, three balance servos on the replicas r0, r1 and r2 (100 kOhm and 0.8 pF to vpin, brought out as ports), three pin servos on iout_p0 to iout_p2, six clamp gates, tail switches |
 | taphase | `spice/taphase.spice` | core, DAC, vmid, the comparator on r0 and two dummy comparators on r1 and r2, each fed through 1 pF onto 300 kOhm to vpin |
 
 The schematics are written by the Tcl scripts in `xschem/gen/` (each schematic names its script), and
@@ -164,6 +165,13 @@ r0 lags iout_p0 by about 74 degrees because the replica's 0.8 pF dominates its 1
 the comparator adds about 4 ns, so clk_osc lags iout_p0 by about 108 degrees at tt. The
 calibration counter uses only its frequency. The two dummy comparators and their networks load r1
 and r2 in the same way, so the three balance loops stay equal, and the ring nodes carry no comparator.
+
+Each sensor pin has a DC servo of its own. The balance servo nulls the unit replica, but the gain-4
+output copies carry their own mismatch, a few microamps into the 150 kOhm leg, and the balance trim
+runs out of range in some samples. The pin servo senses its pin through 3 MOhm into a Miller
+integrator, so a pin error of a volt still charges its capacitor linearly, and trims the pin by up
+to +-13 uA. Its trim pair takes vkick as reference and its output is preset to vkick while en is
+low, so the trim starts balanced. The balance servo is built on the same integrator.
 
 ![Ring stage layout](doc/stage_layout.png)
 
