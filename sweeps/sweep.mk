@@ -1,16 +1,15 @@
 # taphase characterisation sweeps and crossing corners
 
-SWEEP_JOBS ?= 6
+SWEEP_JOBS ?= 2
 SWEEP_OUT ?= runs
-SWEEP_ARGS ?=
 CROSSINGS_BENCHES ?= ota kick servo range
 
 .PHONY: spread critical codes crossings mismatch
-spread critical codes: netlist
-	tclsh sweeps/sweep.tcl $@ -jobs $(SWEEP_JOBS) -out $(SWEEP_OUT) $(SWEEP_ARGS)
+spread critical codes: netlist layout
+	tclsh sweeps/sweep.tcl $@ -jobs $(SWEEP_JOBS) -out $(SWEEP_OUT)
 
-crossings: netlist
-	tclsh sweeps/sweep.tcl crossings -jobs $(SWEEP_JOBS) -out $(SWEEP_OUT) -benches '$(CROSSINGS_BENCHES)' $(SWEEP_ARGS)
+crossings: netlist layout
+	tclsh sweeps/sweep.tcl crossings -jobs $(SWEEP_JOBS) -out $(SWEEP_OUT) -benches '$(CROSSINGS_BENCHES)'
 
 # osc at tt over the mismatch samples, recorded as runs/$(MISMATCH_NAME).md
 MISMATCH_NAME ?= mismatch
