@@ -120,7 +120,8 @@ that review. Each case was then checked against the design as built.
      - serious
      - All six ring nodes are clamped while en is low (a0 to vkick, the rest to vmid) with equal
        transmission gates.
-     - ``make codes`` compares the six-node clamp with the a0/b0 clamp and the a0 clamp (runs/codes.md)
+     - kick bench ``clamp_err_mv`` at every corner (``make codes`` no longer runs the a0/b0 and a0 clamp
+       variants)
 
 Review of the sensor pair and the six-node kick
 -----------------------------------------------
@@ -476,6 +477,7 @@ models, and no project bench. Two of its five cases were serious.
 
 Checked and found sound by the review: the loop's sign, the aux range at nominal (0.375 of Gm against
 0.14 to 0.19 needed at C2/C1 of 3.9), and the ripple of vagc at 2 f0 (about 5.5 mV, third harmonic near
--45 dBc). C2/C1 of 3.9 is 1.34 to 1.39 times the nominal critical ratio, above the plan's band of 1.1
-to 1.2, which was meant for the worst critical ratio over the corners and samples; that sweep is to be
-remade (``recorded_sweeps``).
+-45 dBc). On the extracted stage with the loops held off, C2/C1 of 3.84 is 1.26 times the worst critical
+ratio over the five corners (3.07 at ss_cold) and 1.30 times the one at tt (``make critical``). That is
+above the plan's band of 1.1 to 1.2, which is meant for the worst critical ratio over the corners and
+the mismatch samples, and the samples have not been swept yet (``critical_mismatch``).

@@ -334,8 +334,8 @@ proc sweep_spread {} {
         sensor current, from 1.8 us after enable at code 0 and from 0.4 us after each later step. The\
         nbias current is iref (74 + code) / 112, with iref 10 uA at 27 C and proportional to absolute\
         temperature." \
-        "The drift is the rise in frequency from the first two of the four cycles to the last two. It\
-        stays well under the step between adjacent codes where the loops and servos had settled."] \
+        "The drift is the rise in frequency from the first two of the four cycles to the last two. A drift\
+        well under the step between adjacent codes shows that the loops and servos had settled."] \
         [list \
             "Frequency (MHz) against code" [list [table [list Corner {*}[lmap code $codes {string cat "code " $code}]] $rows] $spread] \
             "Code for 20 MHz" [list "The code is interpolated on ln f against ln(74 + code) between the\

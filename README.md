@@ -98,7 +98,7 @@ You need the tools of the machine image: ngspice 45, xschem, tclsh with tcllib, 
 | `make netlist` | netlists the xschem leaf cells into `build/xschem/` |
 | `make layout` | draws the ring stage with Magic into `build/layout/` (`make layout-plot` redraws `doc/stage_layout.png`) |
 | `make schematics` | rewrites the generated schematics from `xschem/gen/` |
-| `make spread`, `make critical`, `make codes` | the recorded sweeps of `sweeps/`, written to `runs/` from a commit only (`SWEEP_OUT=folder` writes elsewhere) |
+| `make spread`, `make critical`, `make codes` | the recorded sweeps of `sweeps/` through `signoff sim` at the five corners, `SWEEP_JOBS` (2) at a time, written to `runs/` from a clean commit only (`SWEEP_OUT=folder` writes elsewhere) |
 | `make mismatch` | runs osc at tt over the 30 mismatch samples and writes `runs/$(MISMATCH_NAME).md` from a commit only |
 | `make crossings` | runs the benches of `CROSSINGS_BENCHES` (ota kick servo range) at the crossing corners of `sweeps/crossings.toml` and writes `runs/crossings.md` |
 | `make table` | writes the results table above from the last sign-off run |
@@ -148,13 +148,14 @@ the levels above are hand-written SPICE. Every ratio is built from separate unit
 because at the ss and ff corners the kit's models do not scale an nf>1 device like its unit fingers.
 
 C2 and C1 are square MIM capacitors sized with the extracted wiring of the drawn stage. C1 (13.4 um)
-puts C2/C1 near 3.9, well over the critical ratio of about 2.9 that the first circuit showed (a
-scratch estimate on the schematic; runs/critical.md is to be remade from a commit), and the amplitude loops take the excess
-back: each aux lowers its stage's gain until the sensor current it watches matches 6/7 of an sbias
-unit in the detector's scale. The aux and the detector are core cells outside the drawn stage. While en
-is low a0 is held at vkick, the other five ring nodes at vmid, each loop's control at vkick (aux nearly
-off) and every tail is off. When en rises, about 64% of the kick offset lands in the oscillating mode
-and the ring grows with its whole excess until the loops take hold.
+puts C2/C1 at 3.84 at tt (node capacitances with the extracted wiring). That is 1.26 times the worst
+critical ratio over the five corners, 3.07 at ss_cold with the amplitude loops held off (record
+"taphase critical C2/C1", Results). The amplitude loops take the excess back: each aux lowers its
+stage's gain until the sensor current it watches matches 6/7 of an sbias unit in the detector's scale.
+The aux and the detector are core cells outside the drawn stage. While en is low a0 is held at vkick,
+the other five ring nodes at vmid, each loop's control at vkick (aux nearly off) and every tail is off.
+When en rises, about 64% of the kick offset lands in the oscillating mode and the ring grows with its
+whole excess until the loops take hold.
 
 The comparator squares the unit replica of stage 0 (r0, about 90 mV peak to peak at tt). r0 is
 coupled through 1 pF onto 300 kOhm to vpin (pass0), and the comparator compares pass0 with vpin. Its
