@@ -54,7 +54,7 @@ istep 0 vagc0 pwl(0 0 3u 0 3.01u 86n 5u 86n 5.01u 0)
 
 .control
 save i(vsense0) i(vsense1) i(vsense2) vagc0 vagc1 vagc2
-tran 0.2n 7u
+tran 0.5n 7u
 set wr_singlescale
 set wr_vecnames
 wrdata agc.dat i(vsense0) i(vsense1) i(vsense2) v(vagc0) v(vagc1) v(vagc2)

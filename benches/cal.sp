@@ -31,7 +31,7 @@ let phase = 0
 let window = 0
 let dead = 0
 stop when time > 1e-9
-tran 0.2n 20u
+tran 0.5n 20u
 let vsup = v(vdd)[0]
 
 while phase < 4

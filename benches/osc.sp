@@ -15,7 +15,9 @@ vcode0 code_drive0 0 0
 
 .control
 save en iout_p0 iout_p1 iout_p2 i(vsense0) i(vsense1) i(vsense2) i(vsupply) xdut.a0 xdut.a1 xdut.a2 xdut.b0 xdut.vmid clk_osc xdut.vagc0 xdut.vagc1 xdut.vagc2 xdut.r0 xdut.pass0 xdut.vpin
-tran 0.2n 4u
+* 0.5 ns steps, 100 a 20 MHz cycle: against 0.2 ns the tt figures moved by under 0.05% (THD by
+* 0.02 dB) and the run took 58% of the time
+tran 0.5n 4u
 let supply_ma = i(vsupply)*1e3
 meas tran supply_mean_ma avg supply_ma from=3u to=4u
 

@@ -138,7 +138,7 @@ alone. The sensor peak then does not follow the calibration code.
 | taphase_comp | `xschem/taphase_comp.sch` | NMOS pair with mirror load, PMOS common source, kit buffer |
 | taphase_servo | `xschem/taphase_servo.sch` | a-node servo: 60 nA integrator on a 0.34 pF MIM, trim transconductor of +-2.2 uA into the a node, preset to vmid while en is low |
 | taphase_balance | `xschem/taphase_balance.sch` | sensor balance servo: 3 MOhm into a Miller integrator on 0.9 pF against vpin, trim pair of 6 sbias units (+-6.6 uA) sinking from the two sensor diodes, preset to vkick while en is low |
-| taphase_pin_servo | `xschem/taphase_pin_servo.sch` | sensor pin DC servo: 3 MOhm into a Miller integrator on 1.4 pF against vmid, trim pair of 12 sbias units (+-13 uA) into the pin, one side through a PMOS mirror, preset to vkick while en is low |
+| taphase_pin_servo | `xschem/taphase_pin_servo.sch` | sensor pin DC servo: 3 MOhm into a Miller integrator on 1.6 pF against vmid, trim pair of 12 sbias units (+-13 uA) into the pin, one side through a PMOS mirror, preset to vkick while en is low |
 | taphase_vmid | `xschem/taphase_vmid.sch` | three res_high_po dividers: vmid and vkick = vmid + 90 mV for the ring and its three b legs, vpin (the same ratio at half the resistance) for the three iout_p legs and the replicas, both with MIM decoupling, and vreturn for the three iout_n legs, which sit at the receiver's 0.9 V |
 | taphase_stage | `spice/taphase_stage.spice`, `layout/taphase_stage.tcl` | one OTA, its a-node load, its aux, C1 and C2, drawn in Magic (common-centroid pairs, interdigitated mirrors with dummies) |
 | taphase_core | `spice/taphase_core.spice` | three stages, the three amplitude detectors (agc) that steer the stages' aux, three a-node servos, three balance servos on the replicas r0, r1 and r2 (100 kOhm and 0.8 pF to vpin, brought out as ports), three pin servos on iout_p0 to iout_p2, six clamp gates, tail switches |

@@ -16,7 +16,7 @@ No sizing of the output copies closes the 60 mV row: it needs their error near 0
 ## The servo
 
 taphase_pin_servo senses its pin through a 3 MOhm xhigh_po resistor into the virtual ground of a
-Miller integrator (a five-transistor OTA with 1.4 pF across it), and trims the pin with an NMOS pair
+Miller integrator (a five-transistor OTA with 1.6 pF across it), and trims the pin with an NMOS pair
 on 12 sbias units: the vkick side sinks from the pin, the vo side sources into it through a PMOS
 mirror, so +-13 uA. The resistor makes the integrator linear over the whole pin range, where the
 a-node and balance integrators, weak pairs on a capacitor, slew once their input passes about 50 mV.
@@ -55,3 +55,7 @@ found in the time there was. The balance servo stays as it was, and finding 47 s
 The servo bench breaks the loop at the sense resistor. Its operating point needs a nodeset of the
 pins near vmid: without it gmin and source stepping fail, and the transient op can leave a servo on
 its rail, which reads as a loop with no unity-gain crossing.
+
+With the aux drawn inside the stage (merged after the first servo runs), the pin loop's unity gain
+rose to 326 kHz at tt and 407 kHz at ff_hot with 1.4 pF, past the 400 kHz row (servo bench at the
+corners and crossings, scratch run of commit 25bc63e). CI is now 1.6 pF.
