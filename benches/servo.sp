@@ -60,12 +60,12 @@ cinject_a a0_sense inject_a 1e3
 vinject_a inject_a 0 dc 0 ac 1
 lbreak_am vmid vmid_sense 1e3
 chold_am vmid_sense 0 1e3
-xbalance0 vdda 0 en enb sbias vmid r0_sense vpin_sense e1_0 e2_0 taphase_balance
+xbalance0 vdda 0 en enb sbias vkick r0_sense vmid_bsense e1_0 e2_0 taphase_balance
 lbreak_r r0 r0_sense 1e3
 cinject_r r0_sense inject_r 1e3
 vinject_r inject_r 0 dc 0 ac 1
-lbreak_rp vpin vpin_sense 1e3
-chold_rp vpin_sense 0 1e3
+lbreak_rp vmid vmid_bsense 1e3
+chold_rp vmid_bsense 0 1e3
 xpin_servo0 vdda 0 en enb sbias vmid_psense vkick p0_sense p0 taphase_pin_servo
 lbreak_p p0 p0_sense 1e3
 cinject_p p0_sense inject_p 1e3
@@ -74,8 +74,8 @@ lbreak_pm vmid vmid_psense 1e3
 chold_pm vmid_psense 0 1e3
 xservo1 vdda 0 en enb sbias vmid vmid a1 a1 taphase_servo
 xservo2 vdda 0 en enb sbias vmid vmid a2 a2 taphase_servo
-xbalance1 vdda 0 en enb sbias vmid r1 vpin e1_1 e2_1 taphase_balance
-xbalance2 vdda 0 en enb sbias vmid r2 vpin e1_2 e2_2 taphase_balance
+xbalance1 vdda 0 en enb sbias vkick r1 vmid e1_1 e2_1 taphase_balance
+xbalance2 vdda 0 en enb sbias vkick r2 vmid e1_2 e2_2 taphase_balance
 xpin_servo1 vdda 0 en enb sbias vmid vkick p1 p1 taphase_pin_servo
 xpin_servo2 vdda 0 en enb sbias vmid vkick p2 p2 taphase_pin_servo
 
@@ -95,7 +95,7 @@ wrdata servo_a.dat a_servo_gain
 alter vinject_a ac = 0
 alter vinject_r ac = 1
 ac dec 40 1k 100meg
-let balance_gain = -(v(r0) - v(vpin))/v(r0_sense)
+let balance_gain = -v(r0)/v(r0_sense)
 wrdata servo_balance.dat balance_gain
 alter vinject_r ac = 0
 alter vinject_p ac = 1

@@ -22,14 +22,17 @@ xservo2 vdda vssa en enb sbias vmid vmid a2 a2 taphase_servo
 
 * sensor balance servos on the unit replicas. The replica resistor returns to vpin, not vmid, so a
 * replica or pin current never moves the ring's reference.
-* About 100k (L=108): the integrator's offset of about 2.3 mV sigma is 23 nA, 90 nA at the pins; 0.8 pF keeps the integrator
-* input within a few tens of millivolts at 20 MHz.
+* About 100k (L=108): an integrator offset of about 1.5 mV sigma (pair and mirror areas) is 15 nA,
+* 60 nA at the pins; 0.8 pF
+* keeps the replica within a few tens of millivolts of its DC at 20 MHz.
 * The 0.8 pF sits across the replica resistor, not to vssa. To ground it lagged r0 behind vpin, so
-* every move of vpin under the pins' common current reached the integrator as a false replica error
-* and cost about 15 degrees of the balance loop's phase margin at ff_hot_rc_high.
-xbalance0 vdda vssa en enb sbias vmid r0 vpin e1_0 e2_0 taphase_balance
-xbalance1 vdda vssa en enb sbias vmid r1 vpin e1_1 e2_1 taphase_balance
-xbalance2 vdda vssa en enb sbias vmid r2 vpin e1_2 e2_2 taphase_balance
+* every move of vpin under the pins' common current reached the integrator as a false replica error.
+* The servo compares r with vmid. Its Miller integrator copies each move of its reference onto the
+* trim, and vpin moves with the pins' common current; with the pin servos holding the pins at vmid,
+* vpin sits within its divider's mismatch of vmid.
+xbalance0 vdda vssa en enb sbias vkick r0 vmid e1_0 e2_0 taphase_balance
+xbalance1 vdda vssa en enb sbias vkick r1 vmid e1_1 e2_1 taphase_balance
+xbalance2 vdda vssa en enb sbias vkick r2 vmid e1_2 e2_2 taphase_balance
 xrrep0 r0 vpin vssa sky130_fd_pr__res_high_po_0p35 L=108 mult=1
 xrrep1 r1 vpin vssa sky130_fd_pr__res_high_po_0p35 L=108 mult=1
 xrrep2 r2 vpin vssa sky130_fd_pr__res_high_po_0p35 L=108 mult=1

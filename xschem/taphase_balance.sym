@@ -16,7 +16,7 @@ B 5 -102.5 27.5 -97.5 32.5 {name=vssa dir=inout}
 B 5 -102.5 47.5 -97.5 52.5 {name=en dir=in}
 B 5 -102.5 67.5 -97.5 72.5 {name=enb dir=in}
 B 5 -102.5 87.5 -97.5 92.5 {name=sbias dir=in}
-B 5 -102.5 107.5 -97.5 112.5 {name=vmid dir=in}
+B 5 -102.5 107.5 -97.5 112.5 {name=vkick dir=in}
 B 5 -102.5 127.5 -97.5 132.5 {name=inp dir=in}
 B 5 -102.5 147.5 -97.5 152.5 {name=inn dir=in}
 B 5 97.5 7.5 102.5 12.5 {name=outp dir=out}
@@ -32,7 +32,7 @@ T {enb} -75 64 0 0 0.2 0.2 {}
 L 4 -100 90 -80 90 {}
 T {sbias} -75 84 0 0 0.2 0.2 {}
 L 4 -100 110 -80 110 {}
-T {vmid} -75 104 0 0 0.2 0.2 {}
+T {vkick} -75 104 0 0 0.2 0.2 {}
 L 4 -100 130 -80 130 {}
 T {inp} -75 124 0 0 0.2 0.2 {}
 L 4 -100 150 -80 150 {}

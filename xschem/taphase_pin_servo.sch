@@ -118,8 +118,8 @@ N 280 -350 280 -370 {lab=d1}
 N 280 -230 280 -350 {lab=d1}
 C {lab_wire.sym} 280 -300 0 0 {name=l5 sig_type=std_logic lab=d1}
 N 620 -230 620 -370 {lab=vo}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -240 0 0 {name=CI model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
-T {1.4 pF} 830 -204 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -240 0 0 {name=CI model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+T {1.6 pF} 830 -204 0 0 0.2 0.2 {}
 N 620 -300 1080 -300 {lab=vo}
 N 800 -300 800 -270 {lab=vo}
 C {lab_wire.sym} 700 -300 0 0 {name=l6 sig_type=std_logic lab=vo}

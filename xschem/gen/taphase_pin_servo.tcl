@@ -20,7 +20,7 @@ wire MI3.g MI4.g
 wire MI1.d [diode MI3]
 name {280 -300}
 wire MI2.d MI4.d
-mim CI 800 -240 {vo vn} 26 26 "1.4 pF"
+mim CI 800 -240 {vo vn} 28 28 "1.6 pF"
 wire {620 -300} {1080 -300}
 wire {800 -300} CI.p
 name {700 -300}
