@@ -504,16 +504,16 @@ serious.
        the amplitude detector reads the sensor diodes, so it reads that stage about 10% high and its
        loop holds the stage about 8% below the mean, past the 5% row.
      - serious
-     - Open. A balance servo rebuilt on the pin servo's integrator with a trim of 6 sbias units met
-       the servo rows but let the ring die at tt in the osc bench (design note "Sensor pins: a DC servo
-       on each pin", section on the balance servo), so it was not kept; the pin servo takes the pin's share, the detector's share stays.
+     - The balance servo is rebuilt on the pin servo's integrator (no slewing) with a trim of 6 sbias
+       units, three times its former range, referenced to vmid, with half its tail given back to each
+       sensor diode (design note "Sensor pins: a DC servo on each pin", section on the balance servo).
      - osc over the 30 samples (``amp_err_pct``, ``replica_dc_mv``)
    * - 48
      - A pin 94 mV off after 4 us in one of four scratch samples: the pin loop follows a balance
        servo that is still slewing towards its limit.
      - serious
-     - Partly: the pin servo's trim now starts balanced (49) and its OTA keeps its input range over
-       the start-up transient; the balance servo still slews.
+     - As 47, and the pin servo's trim now starts balanced (49) with its OTA in range over the
+       start-up transient.
      - osc over the 30 samples (``pin_dc_err_mv``)
    * - 49
      - The first cut's fixed 12-unit source waited on a one-unit PMOS diode while the 24-unit sink

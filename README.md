@@ -137,7 +137,7 @@ alone. The sensor peak then does not follow the calibration code.
 | taphase_dac | `xschem/taphase_dac.sch` | 74 base units and binary weights 1 to 64, PMOS steering, one 9-unit nbias diode |
 | taphase_comp | `xschem/taphase_comp.sch` | NMOS pair with mirror load, PMOS common source, kit buffer |
 | taphase_servo | `xschem/taphase_servo.sch` | a-node servo: 60 nA integrator on a 0.34 pF MIM, trim transconductor of +-2.2 uA into the a node, preset to vmid while en is low |
-| taphase_balance | `xschem/taphase_balance.sch` | sensor balance servo: 3 MOhm into a Miller integrator on 0.9 pF against vpin, trim pair of 6 sbias units (+-6.6 uA) sinking from the two sensor diodes, preset to vkick while en is low |
+| taphase_balance | `xschem/taphase_balance.sch` | sensor balance servo: 3 MOhm from the replica into a Miller integrator on 1.2 pF against vmid, trim pair of 6 sbias units (+-6.6 uA) sinking from the two sensor diodes with half its tail given back to each, preset to vkick while en is low |
 | taphase_pin_servo | `xschem/taphase_pin_servo.sch` | sensor pin DC servo: 3 MOhm into a Miller integrator on 1.6 pF against vmid, trim pair of 12 sbias units (+-13 uA) into the pin, one side through a PMOS mirror, preset to vkick while en is low |
 | taphase_vmid | `xschem/taphase_vmid.sch` | three res_high_po dividers: vmid and vkick = vmid + 90 mV for the ring and its three b legs, vpin (the same ratio at half the resistance) for the three iout_p legs and the replicas, both with MIM decoupling, and vreturn for the three iout_n legs, which sit at the receiver's 0.9 V |
 | taphase_stage | `spice/taphase_stage.spice`, `layout/taphase_stage.tcl` | one OTA, its a-node load, its aux, C1 and C2, drawn in Magic (common-centroid pairs, interdigitated mirrors with dummies) |

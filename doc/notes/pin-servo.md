@@ -41,16 +41,25 @@ Three first cuts failed in scratch runs and were not kept.
 The pair takes vkick (vmid + 90 mV) as its reference, which the divider holds before en rises, and
 the integrator output is preset to vkick, so the trim is balanced from the first cycle.
 
-## Not kept: the balance servo on the same integrator
+## The balance servo on the same integrator
 
-The balance servo was rebuilt on the same integrator with a 6-unit trim, to close finding 47 of the
-design review (a balance trim at its end biases the amplitude detector). Its loop met the servo
-rows at the five corners (unity gain 151 to 271 kHz, phase margin 72 to 74 degrees), but in the osc
-bench at tt the ring died: 0.3 us after en the replicas and pins rose to 1.7 V together with vpin
-(1.3 V), the replica error stayed, the detectors read it as amplitude and drove every aux fully on
-(vagc 0.67 V at 4 us). With the standard-threshold mirror the integrator's input range was exceeded
-as above; with the low-threshold mirror the ring still died the same way, and the cause was not
-found in the time there was. The balance servo stays as it was, and finding 47 stays open.
+The balance servo is built on the same integrator with a 6-unit trim, three times its former range,
+to close finding 47 of the design review (a balance trim at its end biases the amplitude detector).
+Two first cuts failed in the osc bench at tt (scratch runs) and were not kept.
+
+- Referenced to vpin, as the old servo was, the ring died: 0.3 us after en the replicas and pins
+  rose to 1.7 V together with vpin (1.3 V), the replica error stayed, the detectors read it as
+  amplitude and drove every aux fully on (vagc 0.67 V at 4 us). A Miller integrator copies each move
+  of its reference onto its output, so the start-up surge of vpin reached the trim pair, referenced
+  to the fixed vkick, as a full-scale balance error. The servo now compares the replica with vmid.
+- The trim pair sinks its whole tail from the two sensor diodes, 3.3 uA from each at balance,
+  against 1.1 uA with the old 2-unit trim. The diodes and the gain-4 copies then had too little DC
+  for the replica's 5 uA peak: the ring swing rose to 119 mV and the THD to -36.2 dBc at tt. Half the
+  tail is now given back to each diode by a PMOS copy.
+
+With both fixes the osc bench at tt gave a sensor peak of 19.12 uA, THD -42.0 dBc, a0 - b0 of
+95 mV and pins within 8 mV of vmid (scratch run of the merged tree before the pin capacitor went to
+1.6 pF).
 
 The servo bench breaks the loop at the sense resistor. Its operating point needs a nodeset of the
 pins near vmid: without it gmin and source stepping fail, and the transient op can leave a servo on
