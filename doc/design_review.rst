@@ -120,7 +120,8 @@ that review. Each case was then checked against the design as built.
      - serious
      - All six ring nodes are clamped while en is low (a0 to vkick, the rest to vmid) with equal
        transmission gates.
-     - ``make codes`` compares the six-node clamp with the a0/b0 clamp and the a0 clamp (runs/codes.md)
+     - kick bench ``clamp_err_mv`` at every corner (``make codes`` no longer runs the a0/b0 and a0 clamp
+       variants)
 
 Review of the sensor pair and the six-node kick
 -----------------------------------------------
@@ -476,9 +477,10 @@ models, and no project bench. Two of its five cases were serious.
 
 Checked and found sound by the review: the loop's sign, the aux range at nominal (0.375 of Gm against
 0.14 to 0.19 needed at C2/C1 of 3.9), and the ripple of vagc at 2 f0 (about 5.5 mV, third harmonic near
--45 dBc). C2/C1 of 3.9 is 1.34 to 1.39 times the nominal critical ratio, above the plan's band of 1.1
-to 1.2, which was meant for the worst critical ratio over the corners and samples; that sweep is to be
-remade (``recorded_sweeps``).
+-45 dBc). On the extracted stage with the loops held off, C2/C1 of 3.84 is 1.26 times the worst critical
+ratio over the five corners (3.07 at ss_cold) and 1.30 times the one at tt (``make critical``). That is
+above the plan's band of 1.1 to 1.2, which is meant for the worst critical ratio over the corners and
+the mismatch samples, and the samples have not been swept yet (``critical_mismatch``).
 
 Review of the pin servos
 ------------------------
@@ -502,16 +504,16 @@ serious.
        the amplitude detector reads the sensor diodes, so it reads that stage about 10% high and its
        loop holds the stage about 8% below the mean, past the 5% row.
      - serious
-     - Open. A balance servo rebuilt on the pin servo's integrator with a trim of 6 sbias units met
-       the servo rows but let the ring die at tt in the osc bench (design note "Sensor pins: a DC servo
-       on each pin", section on the balance servo), so it was not kept; the pin servo takes the pin's share, the detector's share stays.
+     - The balance servo is rebuilt on the pin servo's integrator (no slewing) with a trim of 6 sbias
+       units, three times its former range, referenced to vmid, with half its tail given back to each
+       sensor diode (design note "Sensor pins: a DC servo on each pin", section on the balance servo).
      - osc over the 30 samples (``amp_err_pct``, ``replica_dc_mv``)
    * - 48
      - A pin 94 mV off after 4 us in one of four scratch samples: the pin loop follows a balance
        servo that is still slewing towards its limit.
      - serious
-     - Partly: the pin servo's trim now starts balanced (49) and its OTA keeps its input range over
-       the start-up transient; the balance servo still slews.
+     - As 47, and the pin servo's trim now starts balanced (49) with its OTA in range over the
+       start-up transient.
      - osc over the 30 samples (``pin_dc_err_mv``)
    * - 49
      - The first cut's fixed 12-unit source waited on a one-unit PMOS diode while the 24-unit sink

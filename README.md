@@ -98,7 +98,7 @@ You need the tools of the machine image: ngspice 45, xschem, tclsh with tcllib, 
 | `make netlist` | netlists the xschem leaf cells into `build/xschem/` |
 | `make layout` | draws the ring stage with Magic into `build/layout/` (`make layout-plot` redraws `doc/stage_layout.png`) |
 | `make schematics` | rewrites the generated schematics from `xschem/gen/` |
-| `make spread`, `make critical`, `make codes` | the recorded sweeps of `sweeps/`, written to `runs/` from a commit only (`SWEEP_OUT=folder` writes elsewhere) |
+| `make spread`, `make critical`, `make codes` | the recorded sweeps of `sweeps/` through `signoff sim` at the five corners, `SWEEP_JOBS` (2) at a time, written to `runs/` from a clean commit only (`SWEEP_OUT=folder` writes elsewhere) |
 | `make mismatch` | runs osc at tt over the 30 mismatch samples and writes `runs/$(MISMATCH_NAME).md` from a commit only |
 | `make crossings` | runs the benches of `CROSSINGS_BENCHES` (ota kick servo range) at the crossing corners of `sweeps/crossings.toml` and writes `runs/crossings.md` |
 | `make table` | writes the results table above from the last sign-off run |
@@ -137,8 +137,8 @@ alone. The sensor peak then does not follow the calibration code.
 | taphase_dac | `xschem/taphase_dac.sch` | 74 base units and binary weights 1 to 64, PMOS steering, one 9-unit nbias diode |
 | taphase_comp | `xschem/taphase_comp.sch` | NMOS pair with mirror load, PMOS common source, kit buffer |
 | taphase_servo | `xschem/taphase_servo.sch` | a-node servo: 60 nA integrator on a 0.34 pF MIM, trim transconductor of +-2.2 uA into the a node, preset to vmid while en is low |
-| taphase_balance | `xschem/taphase_balance.sch` | sensor balance servo: 3 MOhm into a Miller integrator on 0.9 pF against vpin, trim pair of 6 sbias units (+-6.6 uA) sinking from the two sensor diodes, preset to vkick while en is low |
-| taphase_pin_servo | `xschem/taphase_pin_servo.sch` | sensor pin DC servo: 3 MOhm into a Miller integrator on 1.4 pF against vmid, trim pair of 12 sbias units (+-13 uA) into the pin, one side through a PMOS mirror, preset to vkick while en is low |
+| taphase_balance | `xschem/taphase_balance.sch` | sensor balance servo: 3 MOhm from the replica into a Miller integrator on 1.2 pF against vmid, trim pair of 6 sbias units (+-6.6 uA) sinking from the two sensor diodes with half its tail given back to each, preset to vkick while en is low |
+| taphase_pin_servo | `xschem/taphase_pin_servo.sch` | sensor pin DC servo: 3 MOhm into a Miller integrator on 1.6 pF against vmid, trim pair of 12 sbias units (+-13 uA) into the pin, one side through a PMOS mirror, preset to vkick while en is low |
 | taphase_vmid | `xschem/taphase_vmid.sch` | three res_high_po dividers: vmid and vkick = vmid + 90 mV for the ring and its three b legs, vpin (the same ratio at half the resistance) for the three iout_p legs and the replicas, both with MIM decoupling, and vreturn for the three iout_n legs, which sit at the receiver's 0.9 V |
 | taphase_stage | `spice/taphase_stage.spice`, `layout/taphase_stage.tcl` | one OTA, its a-node load, its aux, C1 and C2, drawn in Magic (common-centroid pairs, interdigitated mirrors with dummies) |
 | taphase_core | `spice/taphase_core.spice` | three stages, the three amplitude detectors (agc) that steer the stages' aux, three a-node servos, three balance servos on the replicas r0, r1 and r2 (100 kOhm and 0.8 pF to vpin, brought out as ports), three pin servos on iout_p0 to iout_p2, six clamp gates, tail switches |
@@ -149,13 +149,14 @@ the levels above are hand-written SPICE. Every ratio is built from separate unit
 because at the ss and ff corners the kit's models do not scale an nf>1 device like its unit fingers.
 
 C2 and C1 are square MIM capacitors sized with the extracted wiring of the drawn stage. C1 (13.4 um)
-puts C2/C1 near 3.9, well over the critical ratio of about 2.9 that the first circuit showed (a
-scratch estimate on the schematic; runs/critical.md is to be remade from a commit), and the amplitude loops take the excess
-back: each aux lowers its stage's gain until the sensor current it watches matches 6/7 of an sbias
-unit in the detector's scale. The aux is drawn inside the stage, and the detector is a core cell. While en
-is low a0 is held at vkick, the other five ring nodes at vmid, each loop's control at vkick (aux nearly
-off) and every tail is off. When en rises, about 64% of the kick offset lands in the oscillating mode
-and the ring grows with its whole excess until the loops take hold.
+puts C2/C1 at 3.84 at tt (node capacitances with the extracted wiring). That is 1.26 times the worst
+critical ratio over the five corners, 3.07 at ss_cold with the amplitude loops held off (record
+"taphase critical C2/C1", Results, made before the aux moved into the stage). The amplitude loops take
+the excess back: each aux lowers its stage's gain until the sensor current it watches matches 6/7 of an
+sbias unit in the detector's scale. The aux is drawn inside the stage, and the detector is a core
+cell. While en is low a0 is held at vkick, the other five ring nodes at vmid, each loop's control at
+vkick (aux nearly off) and every tail is off. When en rises, about 64% of the kick offset lands in the
+oscillating mode and the ring grows with its whole excess until the loops take hold.
 
 The comparator squares the unit replica of stage 0 (r0, about 90 mV peak to peak at tt). r0 is
 coupled through 1 pF onto 300 kOhm to vpin (pass0), and the comparator compares pass0 with vpin. Its
