@@ -20,3 +20,14 @@ Two causes show in the samples.
 The fixes still to come are a DC path for the pins' own copy offset that does not load the pin at
 20 MHz, and a larger excess or aux range together with larger detector devices (design review,
 findings 42 and 46).
+
+## Second record: with the pin servos
+
+runs/mismatch-2.md (commit 25bc63e) adds a DC servo on each electrode pin and has the aux drawn in
+the stage. 29 of 30 rings run (sample 17 stops, sample 7 now runs). 27 of the 29 hold every pin
+within 60 mV of vmid, against none in the first record; sample 10, whose a node sits 98 mV off and
+whose output clips, still reaches 413 mV. The amplitude error fell to 0.5 to 17.9 percent and the
+phase error is 1.4 to 17.6 degrees. In that circuit the balance servos were still the weak-pair
+integrators with a 2-unit trim, and several sat at their ends; the balance servo has since been
+rebuilt on the pin servo's integrator with three times the range (design review, finding 47). The
+a nodes are still up to 102 mV off: the a-node servo is the one integrator left that slews.
