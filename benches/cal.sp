@@ -31,7 +31,9 @@ let phase = 0
 let window = 0
 let dead = 0
 stop when time > 1e-9
-tran 0.5n 20u
+* 0.2 ns steps: the code step is the difference of two 8-cycle frequency readings, and at 0.5 ns
+* it read 1.053% at ff_hot where 0.2 ns reads 0.962% (same code, 21)
+tran 0.2n 20u
 let vsup = v(vdd)[0]
 
 while phase < 4

@@ -214,8 +214,6 @@ wires a mirror output of the drawn stage to the wrong net and must fail lvs.
 `make test` runs the 119 tcltest cases, checks that the committed schematics are what their scripts
 write, netlists the cells, draws the stage (`make layout`) and runs `signoff run` whole on
 `signoff/taphase.toml` (the five corners, 30 mismatch samples of osc, the agc bench and the planted fault) and on
-`signoff/taphase_stage.toml` (DRC, LVS and the stage row). The whole `signoff run` of commit 475a448 took about
-63 minutes on 8 cores (the extracted stages and the servos made each osc run about 7 minutes of one
-core), and the agc bench adds a 7 us run at each corner; the aim is 30 minutes, and `signoff/pending`
-lists the time as open. CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`; `SIGNOFF OPEN` passes
+`signoff/taphase_stage.toml` (DRC, LVS and the stage row). `make test` of commit 464b493 took 30.5 minutes on 8 cores
+with the transient benches at 0.5 ns steps. CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`; `SIGNOFF OPEN` passes
 and means that every failing item is listed in `signoff/pending`.

@@ -17,5 +17,10 @@ stage) was run once with 0.2 ns and once with 0.5 ns in a scratch folder:
 | pin_dc_err_mv | 7.98 | 7.96 |
 | clk_err_pct | 0.002 | 0.016 |
 
-The osc, agc, range and cal benches now step at 0.5 ns, 100 points a cycle. The comparator's edge
-is resolved less finely, which moves clk_err_pct by about 0.015% against its 0.5% row.
+The osc, agc and range benches now step at 0.5 ns, 100 points a cycle. The comparator's edge is
+resolved less finely, which moves clk_err_pct by about 0.015% against its 0.5% row.
+
+The cal bench stays at 0.2 ns. Its code step is the difference of two frequency readings over
+eight comparator cycles, and at 0.5 ns the whole signoff run of commit 464b493 read 1.053% at
+ff_hot, past the 1% row, where a 0.2 ns run of the same commit reads 0.962% at the same code (21).
+With 0.5 ns steps that run took 30.5 minutes.
