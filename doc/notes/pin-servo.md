@@ -2,7 +2,8 @@
 
 The balance servos null each stage's unit replica, but the pins still sat 53 to 693 mV from vmid
 over the 30 samples of runs/mismatch-1.md. Scratch runs of samples 4, 13, 15 and 23 (osc at tt,
-commit 065e06e, with each servo's integrator output saved) showed two causes.
+commit 065e06e, schematic cells with the extracted stage, with each servo's integrator output saved)
+showed two causes.
 
 - The balance trims run out of range. In samples 4, 15 and 23 one or two integrator outputs sat
   at 0.45 to 0.56 V or 1.26 to 1.30 V, and replica 0 was 216 mV below vpin in sample 4, about 2 uA
@@ -59,7 +60,7 @@ Two first cuts failed in the osc bench at tt (scratch runs) and were not kept.
 
 With both fixes the osc bench at tt gave a sensor peak of 19.12 uA, THD -42.0 dBc, a0 - b0 of
 95 mV and pins within 8 mV of vmid (scratch run of the merged tree before the pin capacitor went to
-1.6 pF).
+1.6 pF; schematic cells with the extracted stage).
 
 The servo bench breaks the loop at the sense resistor. Its operating point needs a nodeset of the
 pins near vmid: without it gmin and source stepping fail, and the transient op can leave a servo on
