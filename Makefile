@@ -36,7 +36,7 @@ signoff: netlist
 # Run the whole circuit at tt and plot the three sensor currents. A missed row is listed and the
 # plot is still drawn, but a run that leaves no table or waveform fails.
 OSC_SPEC := build/signoff/taphase.sim.osc/spec
-osc: netlist
+osc: netlist layout
 	@command -v gnuplot >/dev/null || { \
 	  echo "osc: installing gnuplot-nox"; \
 	  apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
