@@ -51,6 +51,18 @@ osc: netlist
 	else echo "osc: every row met at tt"; fi; \
 	tclsh flow/plot_osc.tcl $(OSC_SPEC)/osc/tt/osc.dat doc/osc_tt.png
 
+# Run the calibration logic's self-checking bench and its reset test
+.PHONY: logic cosim
+logic:
+	@mkdir -p build/logic
+	@set -o pipefail; tclsh tb/logic_bench.tcl | tee build/logic/summary.log
+	@awk '/^(failures|reset_unknown) = / { seen++; if ($$3 != 0) bad = 1 } END { exit !(seen == 2 && !bad) }' \
+	  build/logic/summary.log || { echo "logic: failed checks or unknown outputs"; exit 1; }
+
+# Build the d_cosim library of the calibration logic into build/cosim/
+cosim:
+	tclsh tb/cosim_smoke.tcl -build
+
 # Rebuild the README results table from the last sign-off run
 table:
 	tclsh flow/results_table.tcl build/signoff/taphase/spec/table.md README.md
