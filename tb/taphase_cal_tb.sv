@@ -103,7 +103,7 @@ module taphase_cal_tb;
                 while (en === 1'b1 && kick == kick_count && !stopped) begin
                     next_edge_ns += 500.0 / ring_mhz(code);
                     #(next_edge_ns - $realtime);
-                    clk_osc = ~clk_osc;
+                    if (en === 1'b1 && kick == kick_count && !stopped) clk_osc = ~clk_osc;
                 end
                 clk_osc = 1'b0;
             end
