@@ -51,6 +51,11 @@ osc: netlist
 	else echo "osc: every row met at tt"; fi; \
 	tclsh flow/plot_osc.tcl $(OSC_SPEC)/osc/tt/osc.dat doc/osc_tt.png
 
+# Run the OpenROAD flow on the calibration logic and print its slacks and violations
+.PHONY: flow
+flow:
+	tclsh flow/flow.tcl
+
 # Rebuild the README results table from the last sign-off run
 table:
 	tclsh flow/results_table.tcl build/signoff/taphase/spec/table.md README.md
