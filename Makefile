@@ -63,6 +63,11 @@ logic:
 cosim:
 	tclsh tb/cosim_smoke.tcl -build
 
+# Run the OpenROAD flow on the calibration logic and print its slacks and violations
+.PHONY: flow
+flow:
+	tclsh flow/flow.tcl
+
 # Rebuild the README results table from the last sign-off run
 table:
 	tclsh flow/results_table.tcl build/signoff/taphase/spec/table.md README.md
