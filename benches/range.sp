@@ -19,7 +19,7 @@ set wr_singlescale
 set wr_vecnames
 
 * code 0
-tran 0.5n 3u
+tran 0.5n 2.5u
 let clk_fraction = v(clk_osc)/v(vdd)
 wrdata range_code0.dat clk_fraction i(vsense0) i(vsense1) i(vsense2) v(en)
 
@@ -32,7 +32,7 @@ alter vcode3 dc = $&vsup
 alter vcode2 dc = $&vsup
 alter vcode1 dc = $&vsup
 alter vcode0 dc = $&vsup
-tran 0.5n 3u
+tran 0.5n 2.5u
 let clk_fraction = v(clk_osc)/v(vdd)
 wrdata range_code127.dat clk_fraction i(vsense0) i(vsense1) i(vsense2) v(en)
 .endc
