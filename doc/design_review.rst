@@ -65,7 +65,8 @@ First review of the plan
      - A stopped ring reads the previous count in the calibration, so it ends at a wrong code.
      - moderate
      - Free-running Gray counter sampled at the window edges, re-kick on a zero count.
-     - logic bench (to come)
+     - logic bench: the cases of a ring that never starts (err), a ring that stops after the second
+       window and one that stops three windows after each kick (``tb/taphase_cal_tb.sv``)
    * - 9
      - A dead ring printed 0 MHz and passed the lowest-code row.
      - serious
@@ -104,7 +105,8 @@ that review. Each case was then checked against the design as built.
      - After any change of en or code the logic must wait at least four clk_ref cycles before the
        start sample (two for the synchroniser, two for start-up). The rule is listed with the
        calibration logic in ``signoff/pending``.
-     - logic bench case with f(64) = 21 MHz (to come with the logic)
+     - logic bench: the late-start cases at f(64) = 21 MHz (ring starting 0.9 us after en) and
+       20.25 MHz (1.4 us), both of which must drop bit 6 (``tb/taphase_cal_tb.sv``)
    * - 12
      - The sensor peak follows the tail current, so calibrating a slow corner to 20 MHz raises it by
        1.33 or more (ss_hot 24 uA becomes 32 uA and the pin clips at 1.7 V), while every gated row is
