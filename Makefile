@@ -72,5 +72,12 @@ flow:
 table:
 	tclsh flow/results_table.tcl build/signoff/taphase/spec/table.md README.md
 
+# Rewrite the datasheet tables and curves from a sign-off run
+DATASHEET_RUN ?= build/signoff/taphase/spec
+DATASHEET_OPTIONS ?=
+.PHONY: datasheet
+datasheet:
+	tclsh flow/datasheet.tcl -run $(DATASHEET_RUN) $(DATASHEET_OPTIONS)
+
 clean:
 	rm -rf build

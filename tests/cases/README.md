@@ -77,3 +77,20 @@ Each of these must make the measurement fail with no figures printed.
 ## Clock case
 
 `clk_17p3.txt` holds `time v(clk_osc)`, a square-ish 0 to 1.8 V clock at 17.3 MHz with steps of 0.2 to 0.8 ns. It has 25 rising edges across 0.9 V.
+
+## Datasheet cases
+
+The folders in `datasheet/` are written by hand and are read by `tests/datasheet.test`, which runs
+`flow/datasheet.tcl -tables-only` on each of them with a fresh copy of `datasheet/doc.md`. Each folder
+stands for the spec folder of a signoff run, with a `table.md` and a `values.csv` (CRLF line ends, as
+signoff writes them).
+
+| Folder | Content | Expected result |
+|--------|---------|-----------------|
+| `good` | start-up and THD at the five corners with tt neither the least nor the greatest, phase over three mismatch samples, the window count not measured, the logic bench at 0 | start-up 0.1039, 0.1502 and 0.257 us; THD -43.76, -41.96 and -37.15 dBc; phase 0.4205 to 13.72 degrees with no typical value; the window count not measured with a reason; power not in this run |
+| `garbled` | `good` with a damaged value on line 12 of `values.csv` | fails, naming the line |
+| `short` | `good` with the Where cell of the THD row left out | fails, naming line 5 |
+| `disagree` | `good` with the start-up row's Least changed in `table.md` | fails, naming the row |
+| `missing` | `table.md` of `good` alone | fails, and the document is not changed |
+
+`doc_no_logic.md` is `doc.md` without the logic block, and it must fail with the `good` folder.

@@ -1,0 +1,7 @@
+# Datasheet case
+
+<!-- generated begin: characteristics -->
+<!-- generated end: characteristics -->
+
+<!-- generated begin: logic -->
+<!-- generated end: logic -->

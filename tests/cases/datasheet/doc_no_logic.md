@@ -1,0 +1,5 @@
+# Datasheet case
+
+<!-- generated begin: characteristics -->
+<!-- generated end: characteristics -->
+
