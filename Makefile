@@ -23,7 +23,7 @@ meas-test:
 	@echo "test: tcltest cases of the measurement code"
 	tclsh tests/all.tcl
 
-signoff: netlist
+signoff: netlist cosim
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "test: signoff run $$config"; \

@@ -106,6 +106,11 @@ You need the tools of the machine image: ngspice 45, xschem, tclsh with tcllib, 
 | `make mismatch` | runs osc at tt over the 30 mismatch samples and writes `runs/$(MISMATCH_NAME).md` from a commit only |
 | `make crossings` | runs the benches of `CROSSINGS_BENCHES` (ota kick servo range) at the crossing corners of `sweeps/crossings.toml` and writes `runs/crossings.md` |
 | `make table` | writes the results table above from the last sign-off run |
+| `make logic` | runs the calibration logic's self-checking bench and its reset test in Icarus (`tb/`) |
+| `make cosim` | builds the calibration logic into the d_cosim library `build/cosim/taphase_cal_cosim.so` with Verilator |
+| `make model` | compiles the Verilog-A model `model/taphase.va` with OpenVAF into `build/model/taphase.osdi` |
+| `make flow` | runs the stock sky130hd OpenROAD flow on the calibration logic and prints its slacks and violations (`flow/README.md`) |
+| `make datasheet` | rewrites the generated tables and curves of `doc/datasheet.md` from the last sign-off run |
 
 ![Sensor currents at tt](doc/osc_tt.png)
 
@@ -193,9 +198,11 @@ are in `doc/design_review.rst`.
 
 | bench | deck | figures |
 |---|---|---|
-| osc | `benches/osc.sp` | whole circuit at code 64, en at 100 ns, 4 us; the deck prints ring_swing_mv (a0 - b0), comp_swing_mv (pass0 against vpin) and replica_dc_mv (r0 against vpin), and `meas/osc.tcl` prints startup_us, phase_err_deg, amp_err_pct, thd_dbc, sensor_peak_ua, f_osc_mhz, each pin's DC and extremes, ring_thd_dbc (a0 - b0), a_dc_err_mv, pin_dc_err_mv, clk_err_pct and each loop's control vagcN_v |
-| range | `benches/range.sp` | code 0 and code 127 from clk_osc edges: f_code0_mhz, f_code127_mhz |
-| cal | `benches/cal.sp` | SAR trim on the transistors in one transient with code steps: cal_code, tran_err_pct, dac_step_pct, power_mw |
+| osc | `benches/osc.sp` | whole circuit at code 64, en at 100 ns, 3 us; the deck prints ring_swing_mv (a0 - b0), comp_swing_mv (pass0 against vpin) and replica_dc_mv (r0 against vpin), and `meas/osc.tcl` prints startup_us, phase_err_deg, amp_err_pct, thd_dbc, sensor_peak_ua, f_osc_mhz, each pin's DC and extremes, ring_thd_dbc (a0 - b0), a_dc_err_mv, pin_dc_err_mv, clk_err_pct and each loop's control vagcN_v |
+| range | `benches/range.sp` | code 0 and code 127, 2.5 us each from a fresh start, from clk_osc edges: f_code0_mhz, f_code127_mhz, and the sensor figures at both codes |
+| cal | `benches/cal.tcl` | a command bench: fits the model to this corner's block benches (`model/fit.tcl`), runs taphase_cal on the model through d_cosim (`benches/cal_model.sp`) and then the transistors at the calibrated code (`benches/cal_tran.sp`); prints cal_code, cal_err_pct, window_counts, model_err_pct, tran_err_pct, dac_step_pct, power_mw, sensor_peak_ua_cal and thd_dbc_cal |
+| logic | `tb/logic_bench.tcl` | a command bench with no analog corner: the self-checking bench and the reset test of taphase_cal in Icarus: failures, reset_unknown |
+| flow | `flow/flow.tcl` | a command bench with no analog corner: the OpenROAD flow on taphase_cal: setup_slack_ns, hold_slack_ns, violations |
 | ota | `benches/ota.sp` | one stage with its loads, follower loop broken at inn: pm_deg, lag_deg (extra lag of o_next at 20 MHz), k |
 | servo | `benches/servo.sp` | the ring, each aux at half its tail, with stage 0's two servos broken at both integrator inputs; `meas/servo.tcl` prints a_servo_ugf_khz, a_servo_pm_deg, balance_ugf_khz, balance_pm_deg |
 | kick | `benches/kick.sp` | en held low: kick_mv, clamp_err_mv, pin_rest_mv |
