@@ -6,7 +6,8 @@ source [file join $root meas taphase_meas.tcl]
 
 set target 20e6
 set t_step 2.5e-6
-set t_end 3.15e-6
+set t_back 3.1e-6
+set t_end 3.75e-6
 
 # Read the corner from signoff
 proc setting {name} {
@@ -46,30 +47,38 @@ proc slice_before {data t_end} {
 }
 
 # Write the code sources' levels for two codes
-proc code_params {first second} {
+proc code_params {chosen neighbour} {
     set lines {}
     for {set bit 6} {$bit >= 0} {incr bit -1} {
-        lappend lines ".param first$bit=[expr {($first >> $bit) & 1}] second$bit=[expr {($second >> $bit) & 1}]"
+        lappend lines ".param chosen$bit=[expr {($chosen >> $bit) & 1}] neighbour$bit=[expr {($neighbour >> $bit) & 1}]"
     }
     return [join $lines \n]
 }
 
-# Run the transistors at the neighbour, then at the chosen code
+# Run the transistors at the chosen code, its neighbour and the chosen code again
+#
+# The ring's frequency still drifts by up to 0.3%/us at 2.5 us, as its DC servos settle, which is
+# a large share of a 1% code step. The mean of the two readings at the chosen code, one before and
+# one after the neighbour's, removes a linear drift from the step.
 proc run_transistors {chosen neighbour} {
-    global root t_step t_end
+    global root t_step t_back t_end
     set folder [setting DIR]
     set path [write_deck cal_tran.sp cal_tran.sp [list @HEADER@ [setting HEADER] @NETLIST@ [setting NETLIST] \
-        @ROOT@ $root @T_STEP@ $t_step @T_END@ $t_end @CODES@ [code_params $neighbour $chosen]]]
+        @ROOT@ $root @T_STEP@ $t_step @T_BACK@ $t_back @T_END@ $t_end @CODES@ [code_params $chosen $neighbour]]]
     run_ngspice $path [file join $folder cal_tran.log]
 
     set data [meas::read_wrdata [file join $folder cal_tran.dat]]
     set currents {i(vsense0) i(vsense1) i(vsense2)}
     set before [meas::analyze_currents [slice_before $data $t_step] $currents -min_peak 1e-6]
+    set neighbouring [meas::analyze_currents [slice_before $data $t_back] $currents -min_peak 1e-6]
     set after [meas::analyze_currents $data $currents -min_peak 1e-6]
+    if {[lindex [dict get $neighbouring window] 0] <= $t_step || [lindex [dict get $after window] 0] <= $t_back} {
+        error "ten cycles reach back past a code step"
+    }
     lassign [dict get $after window] t0 t1
     set supply [dict get [meas::column_stats $data i(vsupply) $t0 $t1] mean]
-    return [dict create f_neighbour [dict get $before frequency] f_chosen [dict get $after frequency] \
-        supply $supply peak [dict get $after sensor_peak] thd [dict get $after thd_dbc]]
+    return [dict create f_before [dict get $before frequency] f_neighbour [dict get $neighbouring frequency] \
+        f_chosen [dict get $after frequency] supply $supply peak [dict get $after sensor_peak] thd [dict get $after thd_dbc]]
 }
 
 # Write a deck from a template in the run folder
@@ -172,15 +181,17 @@ try {
     set tran [run_transistors $chosen $neighbour]
     set f_chosen [dict get $tran f_chosen]
     set f_neighbour [dict get $tran f_neighbour]
-    puts "cal: transistors [format %.4f [expr {$f_neighbour * 1e-6}]] MHz at code $neighbour,\
-        [format %.4f [expr {$f_chosen * 1e-6}]] MHz at code $chosen"
+    set f_mean [expr {0.5 * ([dict get $tran f_before] + $f_chosen)}]
+    puts "cal: transistors [format %.4f [expr {[dict get $tran f_before] * 1e-6}]] MHz at code $chosen,\
+        [format %.4f [expr {$f_neighbour * 1e-6}]] MHz at code $neighbour,\
+        [format %.4f [expr {$f_chosen * 1e-6}]] MHz at code $chosen again"
     set figures [list \
         cal_code $chosen \
         cal_err_pct [expr {100.0 * abs($f_model - $target) / $target}] \
         window_counts [dict get $model counts] \
         model_err_pct [expr {100.0 * abs($f_model - $f_chosen) / $f_chosen}] \
         tran_err_pct [expr {100.0 * abs($f_chosen - $target) / $target}] \
-        dac_step_pct [expr {100.0 * abs($f_chosen - $f_neighbour) / min($f_chosen, $f_neighbour)}] \
+        dac_step_pct [expr {100.0 * abs($f_mean - $f_neighbour) / min($f_mean, $f_neighbour)}] \
         power_mw [expr {1e3 * $vdd * [dict get $tran supply]}] \
         sensor_peak_ua_cal [expr {1e6 * [dict get $tran peak]}] \
         thd_dbc_cal [dict get $tran thd]]
