@@ -198,7 +198,7 @@ are in `doc/design_review.rst`.
 
 | bench | deck | figures |
 |---|---|---|
-| osc | `benches/osc.sp` | whole circuit at code 64, en at 100 ns, 3 us; the deck prints ring_swing_mv (a0 - b0), comp_swing_mv (pass0 against vpin) and replica_dc_mv (r0 against vpin), and `meas/osc.tcl` prints startup_us, phase_err_deg, amp_err_pct, thd_dbc, sensor_peak_ua, f_osc_mhz, each pin's DC and extremes, ring_thd_dbc (a0 - b0), a_dc_err_mv, pin_dc_err_mv, clk_err_pct and each loop's control vagcN_v |
+| osc | `benches/osc.sp` | whole circuit at code 64, en at 100 ns, 2.5 us; the deck prints ring_swing_mv (a0 - b0), comp_swing_mv (pass0 against vpin) and replica_dc_mv (r0 against vpin), and `meas/osc.tcl` prints startup_us, phase_err_deg, amp_err_pct, thd_dbc, sensor_peak_ua, f_osc_mhz, each pin's DC and extremes, ring_thd_dbc (a0 - b0), a_dc_err_mv, pin_dc_err_mv, clk_err_pct and each loop's control vagcN_v |
 | range | `benches/range.sp` | code 0 and code 127, 2.5 us each from a fresh start, from clk_osc edges: f_code0_mhz, f_code127_mhz, and the sensor figures at both codes |
 | cal | `benches/cal.tcl` | a command bench: fits the model to this corner's block benches (`model/fit.tcl`), runs taphase_cal on the model through d_cosim (`benches/cal_model.sp`) and then the transistors at the calibrated code (`benches/cal_tran.sp`); prints cal_code, cal_err_pct, window_counts, model_err_pct, tran_err_pct, dac_step_pct, power_mw, sensor_peak_ua_cal and thd_dbc_cal |
 | logic | `tb/logic_bench.tcl` | a command bench with no analog corner: the self-checking bench and the reset test of taphase_cal in Icarus: failures, reset_unknown |
@@ -206,7 +206,7 @@ are in `doc/design_review.rst`.
 | ota | `benches/ota.sp` | one stage with its loads, follower loop broken at inn: pm_deg, lag_deg (extra lag of o_next at 20 MHz), k |
 | servo | `benches/servo.sp` | the ring, each aux at half its tail, with stage 0's two servos broken at both integrator inputs; `meas/servo.tcl` prints a_servo_ugf_khz, a_servo_pm_deg, balance_ugf_khz, balance_pm_deg |
 | kick | `benches/kick.sp` | en held low: kick_mv, clamp_err_mv, pin_rest_mv |
-| agc | `benches/agc.sp` | the macro's blocks with a +10% step of loop 0's reference at 3 us and back at 5 us; `meas/agc.tcl` prints agc_overshoot_pct and agc_settle_us (every sensor peak within 1%) |
+| agc | `benches/agc.sp` | the macro's blocks with a +10% step of loop 0's reference at 3 us and back at 4.5 us; `meas/agc.tcl` prints agc_overshoot_pct and agc_settle_us (every sensor peak within 1%) |
 | stage | `benches/stage.sp` | the drawn stage alone (`signoff/taphase_stage.toml`): pm_deg of its follower loop |
 
 The benches share `benches/fixture.spice`: the PTAT reference through 20 MOhm and 1 kOhm, en and code
