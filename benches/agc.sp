@@ -46,15 +46,15 @@ vsense_n0 iout_n0 0 0.9
 vsense_n1 iout_n1 0 0.9
 vsense_n2 iout_n2 0 0.9
 
-* Step loop 0's reference by +10% at 3 us and back at 4.5 us. Its reference is 6/7 of a 1 uA sbias
+* Step loop 0's reference by +10% at 3 us and back at 5 us. Its reference is 6/7 of a 1 uA sbias
 * unit at 27 C, so the step is a fixed 86 nA sourced into vagc0; the reference is PTAT, so at -20 C
 * and 85 C the same step is 11.9% and 8.4% of it.
 * Loop 0 reads stage 1's sensor, which carries phase 2 (vsense2).
-istep 0 vagc0 pwl(0 0 3u 0 3.01u 86n 4.5u 86n 4.51u 0)
+istep 0 vagc0 pwl(0 0 3u 0 3.01u 86n 5u 86n 5.01u 0)
 
 .control
 save i(vsense0) i(vsense1) i(vsense2) vagc0 vagc1 vagc2
-tran 0.5n 6u
+tran 0.5n 7u
 set wr_singlescale
 set wr_vecnames
 wrdata agc.dat i(vsense0) i(vsense1) i(vsense2) v(vagc0) v(vagc1) v(vagc2)

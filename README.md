@@ -206,7 +206,7 @@ are in `doc/design_review.rst`.
 | ota | `benches/ota.sp` | one stage with its loads, follower loop broken at inn: pm_deg, lag_deg (extra lag of o_next at 20 MHz), k |
 | servo | `benches/servo.sp` | the ring, each aux at half its tail, with stage 0's two servos broken at both integrator inputs; `meas/servo.tcl` prints a_servo_ugf_khz, a_servo_pm_deg, balance_ugf_khz, balance_pm_deg |
 | kick | `benches/kick.sp` | en held low: kick_mv, clamp_err_mv, pin_rest_mv |
-| agc | `benches/agc.sp` | the macro's blocks with a +10% step of loop 0's reference at 3 us and back at 4.5 us; `meas/agc.tcl` prints agc_overshoot_pct and agc_settle_us (every sensor peak within 1%) |
+| agc | `benches/agc.sp` | the macro's blocks with a +10% step of loop 0's reference at 3 us and back at 5 us; `meas/agc.tcl` prints agc_overshoot_pct and agc_settle_us (every sensor peak within 1%) |
 | stage | `benches/stage.sp` | the drawn stage alone (`signoff/taphase_stage.toml`): pm_deg of its follower loop |
 
 The benches share `benches/fixture.spice`: the PTAT reference through 20 MOhm and 1 kOhm, en and code
