@@ -109,9 +109,12 @@ proc fit_model {} {
     return $card
 }
 
-# Run the calibration logic on the model and read the code it ends at
+# Run the calibration logic on the model and read how it ends
+#
+# The result holds the logic's end (done, err or running), and after done the code and the model's
+# frequency and comparator edges over one window of 16 clk_ref cycles at that code.
 proc calibrate_model {card} {
-    global root target
+    global root
     set vdd [setting VDD]
     set path [write_deck cal_model.sp cal_model.sp [list @HEADER@ [setting HEADER] @MODEL_CARD@ $card \
         @LIBRARY@ [file join $root build cosim taphase_cal_cosim.so] \
@@ -121,12 +124,12 @@ proc calibrate_model {card} {
     set data [meas::read_wrdata [file join [setting DIR] cal_model.dat]]
     set times [meas::scale $data]
     set level [expr {0.5 * $vdd}]
-    if {[meas::interpolate $times [meas::column $data v(err_v)] [lindex $times end]] > $level} {
-        error "the calibration on the model ended in err"
-    }
     set done [meas::crossings $times [meas::column $data v(done_v)] $level]
+    if {[meas::interpolate $times [meas::column $data v(err_v)] [lindex $times end]] > $level} {
+        return [dict create end err]
+    }
     if {[llength $done] == 0} {
-        error "the calibration on the model never raised done"
+        return [dict create end running]
     }
     set t_done [lindex $done 0]
 
@@ -158,7 +161,12 @@ proc calibrate_model {card} {
     set frequency [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
     puts "cal: model done at [format %.1f [expr {$t_done * 1e6}]] us, code $code,\
         [format %.4f [expr {$frequency * 1e-6}]] MHz, [llength $edges] edges in 16 us"
-    return [dict create code $code frequency $frequency counts [llength $edges]]
+    return [dict create end done time $t_done code $code frequency $frequency counts [llength $edges]]
+}
+
+# Run the bench unless another script sources the procedures
+if {[file normalize $::argv0] ne [file normalize [info script]]} {
+    return
 }
 
 try {
@@ -167,6 +175,9 @@ try {
     # Calibrate on the model
     set card [fit_model]
     set model [calibrate_model $card]
+    if {[dict get $model end] ne "done"} {
+        error "the calibration on the model did not finish (it ended [dict get $model end]), so no code is chosen"
+    }
     set chosen [dict get $model code]
     set f_model [dict get $model frequency]
 

@@ -4,7 +4,7 @@ SWEEP_JOBS ?= 2
 SWEEP_OUT ?= runs
 CROSSINGS_BENCHES ?= ota kick servo range
 
-.PHONY: spread critical codes crossings mismatch
+.PHONY: spread critical codes crossings mismatch cal-parts
 spread critical codes: netlist layout
 	tclsh sweeps/sweep.tcl $@ -jobs $(SWEEP_JOBS) -out $(SWEEP_OUT)
 
@@ -15,3 +15,8 @@ crossings: netlist layout
 MISMATCH_NAME ?= mismatch
 mismatch: netlist layout
 	tclsh sweeps/mismatch.tcl -jobs $(SWEEP_JOBS) -out $(SWEEP_OUT) -name $(MISMATCH_NAME)
+
+# taphase_cal on the model over parts from 16 to 24 MHz at code 64 and a stopped ring, recorded as
+# runs/cal-parts.md
+cal-parts: netlist layout cosim model
+	tclsh sweeps/cal_parts.tcl -out $(SWEEP_OUT)
