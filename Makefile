@@ -7,7 +7,7 @@ include flow/xschem.mk
 include flow/layout.mk
 include sweeps/sweep.mk
 
-.PHONY: all test meas-test schematics-current signoff osc table clean
+.PHONY: all test meas-test schematics-current signoff osc table model model-agree clean
 
 all: netlist
 
@@ -50,6 +50,19 @@ osc: netlist
 	elif [ $$status -ne 0 ]; then echo "osc: signoff sim exit $$status with every row met"; exit 1; \
 	else echo "osc: every row met at tt"; fi; \
 	tclsh flow/plot_osc.tcl $(OSC_SPEC)/osc/tt/osc.dat doc/osc_tt.png
+
+# Compile the Verilog-A model
+MODEL_OSDI := build/model/taphase.osdi
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/taphase.va
+	@mkdir -p $(@D)
+	openvaf model/taphase.va -o $@
+
+# Fit the model at the five corners and run it against the transistors, written to runs/model.md
+# from a clean commit only (SWEEP_OUT=folder writes elsewhere)
+model-agree: netlist layout model
+	tclsh model/agree.tcl -jobs $(SWEEP_JOBS) -out $(SWEEP_OUT)
 
 # Rebuild the README results table from the last sign-off run
 table:
