@@ -7,7 +7,7 @@ include flow/xschem.mk
 include flow/layout.mk
 include sweeps/sweep.mk
 
-.PHONY: all test meas-test schematics-current signoff osc table clean
+.PHONY: all test meas-test schematics-current signoff osc table model model-agree clean
 
 all: netlist
 
@@ -23,7 +23,7 @@ meas-test:
 	@echo "test: tcltest cases of the measurement code"
 	tclsh tests/all.tcl
 
-signoff: netlist cosim
+signoff: netlist cosim model
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "test: signoff run $$config"; \
@@ -67,6 +67,19 @@ cosim:
 .PHONY: flow
 flow:
 	tclsh flow/flow.tcl
+
+# Compile the Verilog-A model
+MODEL_OSDI := build/model/taphase.osdi
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/taphase.va
+	@mkdir -p $(@D)
+	openvaf model/taphase.va -o $@
+
+# Fit the model at the five corners and run it against the transistors, written to runs/model.md
+# from a clean commit only (SWEEP_OUT=folder writes elsewhere)
+model-agree: netlist layout model
+	tclsh model/agree.tcl -jobs $(SWEEP_JOBS) -out $(SWEEP_OUT)
 
 # Rebuild the README results table from the last sign-off run
 table:
