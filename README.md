@@ -26,6 +26,7 @@ Supply 1.7 to 1.9 V, -20 to 85 C.
  [aux k], inside stage k: +g(a_k - b_k) into a_k+1, tail steered by vagc_k
  [agc k]: rectifies stage k+1's e1/e2 replica against 6/7 sbias unit, PI on a MIM --> vagc_k
  r0 -||- pass0, vpin --> [comp] --> clk_osc  (dummy comparators load r1 and r2)
+ clk_osc, clk_ref (1 MHz) --> [taphase_cal] --> code[6:0], en, done, err
 ```
 
 ## Results
@@ -152,6 +153,8 @@ alone. The sensor peak then does not follow the calibration code.
 | taphase_stage | `spice/taphase_stage.spice`, `layout/taphase_stage.tcl` | one OTA, its a-node load, its aux, C1 and C2, drawn in Magic (common-centroid pairs, interdigitated mirrors with dummies) |
 | taphase_core | `spice/taphase_core.spice` | three stages, the three amplitude detectors (agc) that steer the stages' aux, three a-node servos, three balance servos on the replicas r0, r1 and r2 (100 kOhm and 0.8 pF to vpin, brought out as ports), three pin servos on iout_p0 to iout_p2, six clamp gates, tail switches |
 | taphase | `spice/taphase.spice` | core, DAC, vmid, the comparator on r0 and two dummy comparators on r1 and r2, each fed through 1 pF onto 300 kOhm to vpin |
+| taphase_cal | `rtl/taphase_cal.sv` | the power-up calibration: a free-running Gray counter of clk_osc synchronised into clk_ref, a successive-approximation search from the MSB with 4 settling and 16 counted clk_ref cycles a trial, the nearer of code and code + 1, a re-kick on a zero count and err on a second one (`tb/README.md`) |
+| taphase (model) | `model/taphase.va` | the Verilog-A model of the macro, compiled with OpenVAF; its parameters are fitted at each corner by `model/fit.tcl` from block benches on the cells (`model/README.md`) |
 
 The schematics are written by the Tcl scripts in `xschem/gen/` (each schematic names its script), and
 the levels above are hand-written SPICE. Every ratio is built from separate unit devices with nf=1,
@@ -200,7 +203,7 @@ are in `doc/design_review.rst`.
 |---|---|---|
 | osc | `benches/osc.sp` | whole circuit at code 64, en at 100 ns, 2.5 us; the deck prints ring_swing_mv (a0 - b0), comp_swing_mv (pass0 against vpin) and replica_dc_mv (r0 against vpin), and `meas/osc.tcl` prints startup_us, phase_err_deg, amp_err_pct, thd_dbc, sensor_peak_ua, f_osc_mhz, each pin's DC and extremes, ring_thd_dbc (a0 - b0), a_dc_err_mv, pin_dc_err_mv, clk_err_pct and each loop's control vagcN_v |
 | range | `benches/range.sp` | code 0 and code 127, 2.5 us each from a fresh start, from clk_osc edges: f_code0_mhz, f_code127_mhz, and the sensor figures at both codes |
-| cal | `benches/cal.tcl` | a command bench: fits the model to this corner's block benches (`model/fit.tcl`), runs taphase_cal on the model through d_cosim (`benches/cal_model.sp`) and then the transistors at the calibrated code (`benches/cal_tran.sp`); prints cal_code, cal_err_pct, window_counts, model_err_pct, tran_err_pct, dac_step_pct, power_mw, sensor_peak_ua_cal and thd_dbc_cal |
+| cal | `benches/cal.tcl` | a command bench: fits the model to this corner's block benches (`model/fit.tcl`), runs taphase_cal on the model through d_cosim (`benches/cal_model.sp`) and then the transistors at the calibrated code, its neighbour on the other side of 20 MHz and the calibrated code again (`benches/cal_tran.sp`); prints cal_code, cal_err_pct, window_counts, model_err_pct, tran_err_pct, dac_step_pct, power_mw, sensor_peak_ua_cal and thd_dbc_cal |
 | logic | `tb/logic_bench.tcl` | a command bench with no analog corner: the self-checking bench and the reset test of taphase_cal in Icarus: failures, reset_unknown |
 | flow | `flow/flow.tcl` | a command bench with no analog corner: the OpenROAD flow on taphase_cal: setup_slack_ns, hold_slack_ns, violations |
 | ota | `benches/ota.sp` | one stage with its loads, follower loop broken at inn: pm_deg, lag_deg (extra lag of o_next at 20 MHz), k |
