@@ -21,6 +21,8 @@ electrical pass_a0, pass_a1, pass_a2, pass_b0, pass_b1, pass_b2, pass_n0, pass_n
 electrical rect_pos0, rect_pos1, rect_pos2, rect_neg0, rect_neg1, rect_neg2;
 electrical servo0, servo1, servo2, pin_state0, pin_state1, pin_state2;
 
+// Defaults are a tt fit by model/fit.tcl, so the module runs alone; fit the corner you simulate.
+
 // references
 parameter real iref_nom = 1e-05 from (0:inf);
 parameter real iref_tnom = 300.15 from (0:inf);

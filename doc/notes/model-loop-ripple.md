@@ -23,5 +23,6 @@ The aux's lag and the feedthrough were first fitted at code 64 only. The aux's l
 20 MHz at code 0 and 7.2 degrees at code 127 (tt), because its mirror's pole follows the tail current,
 so the model ran 2.5% under the transistors at code 0 and 1.7% over them at code 127. Both are now
 measured at codes 0, 64 and 127 and fitted as laws of the tail current, and every corner lies within
-1.5% at codes 0, 64 and 127. The rest at code 64, 0.3 to 1.3% under, is the held-loop difference, which
+1.6% at codes 0, 64 and 127 and within 1.8% at its code nearest 20 MHz (the record "taphase model
+against the transistors"). The rest at code 64, 0.3 to 1.3% under, is the held-loop difference, which
 is not explained yet.
