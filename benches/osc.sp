@@ -16,24 +16,22 @@ vcode0 code_drive0 0 0
 .control
 save en iout_p0 iout_p1 iout_p2 i(vsense0) i(vsense1) i(vsense2) i(vsupply) xdut.a0 xdut.a1 xdut.a2 xdut.b0 xdut.vmid clk_osc xdut.vagc0 xdut.vagc1 xdut.vagc2 xdut.r0 xdut.pass0 xdut.vpin
 * 0.5 ns steps, 100 a 20 MHz cycle: against 0.2 ns the tt figures moved by under 0.05% (THD by
-* 0.02 dB) and the run took 58% of the time. The DC servos settle last: the a nodes and pins hold
-* their rows from about 2 us, and the last ten cycles of 2.5 us read the sensor peak within 1% of its
-* value at 4 us.
-tran 0.5n 2.5u
+* 0.02 dB) and the run took 58% of the time
+tran 0.5n 4u
 let supply_ma = i(vsupply)*1e3
-meas tran supply_mean_ma avg supply_ma from=1.5u to=2.5u
+meas tran supply_mean_ma avg supply_ma from=3u to=4u
 
 * The ring swing is measured whether or not the ring runs, so a stopped ring fails its row.
 let ring_difference = v(xdut.a0) - v(xdut.b0)
-meas tran ring_pp pp ring_difference from=1.5u to=2.5u
+meas tran ring_pp pp ring_difference from=3u to=4u
 let ring_swing_mv = 1e3*ring_pp
 print ring_swing_mv
 
 * Take the comparator's input, and r0 against vpin.
 let comp_input = v(xdut.pass0) - v(xdut.vpin)
-meas tran comp_pp pp comp_input from=1.5u to=2.5u
+meas tran comp_pp pp comp_input from=3u to=4u
 let replica_offset = v(xdut.r0) - v(xdut.vpin)
-meas tran replica_mean avg replica_offset from=1.5u to=2.5u
+meas tran replica_mean avg replica_offset from=3u to=4u
 let comp_swing_mv = 1e3*comp_pp
 let replica_dc_mv = 1e3*replica_mean
 print comp_swing_mv replica_dc_mv

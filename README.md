@@ -201,7 +201,7 @@ are in `doc/design_review.rst`.
 
 | bench | deck | figures |
 |---|---|---|
-| osc | `benches/osc.sp` | whole circuit at code 64, en at 100 ns, 2.5 us; the deck prints ring_swing_mv (a0 - b0), comp_swing_mv (pass0 against vpin) and replica_dc_mv (r0 against vpin), and `meas/osc.tcl` prints startup_us, phase_err_deg, amp_err_pct, thd_dbc, sensor_peak_ua, f_osc_mhz, each pin's DC and extremes, ring_thd_dbc (a0 - b0), a_dc_err_mv, pin_dc_err_mv, clk_err_pct and each loop's control vagcN_v |
+| osc | `benches/osc.sp` | whole circuit at code 64, en at 100 ns, 4 us; the deck prints ring_swing_mv (a0 - b0), comp_swing_mv (pass0 against vpin) and replica_dc_mv (r0 against vpin), and `meas/osc.tcl` prints startup_us, phase_err_deg, amp_err_pct, thd_dbc, sensor_peak_ua, f_osc_mhz, each pin's DC and extremes, ring_thd_dbc (a0 - b0), a_dc_err_mv, pin_dc_err_mv, clk_err_pct and each loop's control vagcN_v |
 | range | `benches/range.sp` | code 0 and code 127, 2.5 us each from a fresh start, from clk_osc edges: f_code0_mhz, f_code127_mhz, and the sensor figures at both codes |
 | cal | `benches/cal.tcl` | a command bench: fits the model to this corner's block benches (`model/fit.tcl`), runs taphase_cal on the model through d_cosim (`benches/cal_model.sp`) and then the transistors at the calibrated code, its neighbour on the other side of 20 MHz and the calibrated code again (`benches/cal_tran.sp`); prints cal_code, cal_err_pct, window_counts, model_err_pct, tran_err_pct, dac_step_pct, power_mw, sensor_peak_ua_cal and thd_dbc_cal |
 | logic | `tb/logic_bench.tcl` | a command bench with no analog corner: the self-checking bench and the reset test of taphase_cal in Icarus: failures, reset_unknown |
@@ -224,10 +224,24 @@ wires a mirror output of the drawn stage to the wrong net and must fail lvs.
 
 ## Tests
 
-`.ci/run` installs what it needs, runs `make test` with an empty HOME and prints `signoff/pending`.
-`make test` runs the 119 tcltest cases, checks that the committed schematics are what their scripts
-write, netlists the cells, draws the stage (`make layout`) and runs `signoff run` whole on
-`signoff/taphase.toml` (the five corners, 30 mismatch samples of osc, the agc bench and the planted fault) and on
-`signoff/taphase_stage.toml` (DRC, LVS and the stage row). `make test` of commit 464b493 took 30.5 minutes on 8 cores
-with the transient benches at 0.5 ns steps. CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`; `SIGNOFF OPEN` passes
-and means that every failing item is listed in `signoff/pending`.
+`.ci/run` installs what it needs, runs `make test` with an empty HOME, prints `signoff/pending` and
+ends with the CPU time of everything it ran (user plus sys, in minutes). `make test` runs the 149
+tcltest cases of the measurement code, the datasheet generator and the model fit, checks that the
+committed schematics are what their scripts write, netlists the cells, draws the stage, builds the
+model and the d_cosim library, and runs `signoff run` whole on `signoff/taphase.toml` (the five
+corners, 30 mismatch samples of osc, the cal, logic and flow benches and four planted faults) and
+on `signoff/taphase_stage.toml` (DRC, LVS, extraction and the stage row). CI fails on
+`SIGNOFF FAIL` or `SIGNOFF ERROR`. `SIGNOFF OPEN` passes and means that every failing item is listed
+in `signoff/pending`.
+
+| fault | slip | must fail |
+|---|---|---|
+| `tests/faults/ring_swapped_outputs.patch` | b and o_next of ring stage 1 swapped | ring_alive, at every corner |
+| `tests/faults/dac_code_bus_reversed.patch` | the code bus enters the DAC in reversed bit order | model_agree |
+| `tests/faults/cal_keep_over_320.patch` | the SAR keeps a bit when the count exceeds 320 | logic_bench |
+| `tests/faults/stage_mirror_output.patch` | a mirror output of the drawn stage on the wrong net | lvs of the stage |
+
+Each bench at one corner must finish within 10 minutes on an unloaded core. These are the longest
+runs of each bench that were timed, with the load of the machine at the time:
+
+@BENCH_TIMES@

@@ -19,8 +19,17 @@ after the run at several end times and measured again:
 Start-up takes 0.1 to 0.26 us and the amplitude loops settle within 1 us, but the pins ring with
 the pin servos and the a nodes creep with the a-node servos until about 2.5 us. The same cut of
 the four other corners at 2.5 us gave a_dc_err_mv of 5.7 to 10.6 and pin_dc_err_mv of 9.1 to 26.4,
-within their rows of 20 and 60 mV, and sensor peaks within 1% of their values at 3 us. The osc bench
-now ends at 2.5 us and the range bench runs each code for 2.5 us.
+within their rows of 20 and 60 mV, and sensor peaks within 1% of their values at 3 us.
+
+## The osc bench keeps 4 us
+
+A whole sign-off run with the osc bench at 2.5 us (scratch worktree of commit a65cba8 with the model
+of the model branch in progress) lost mismatch sample 17 at tt. Its ring starts 2.59 us after en,
+because its a nodes and b0 start 100 mV apart and the servos pull them in before the ring grows, so at
+2.5 us the comparator had not toggled and the sample printed no figures. clk_follows_ring, met in the
+landed run at 4 us, then failed. The same sample, run again to 3.5 us, gave clk_err_pct of 1.26 over
+the cycles before 3 us and 0.365 over those before 3.5 us, against the row's 0.5. The osc bench
+therefore stays at 4 us, and the range bench, which runs only at the corners, at 2.5 us a code.
 
 ## The agc bench keeps 7 us
 
