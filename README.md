@@ -218,9 +218,7 @@ and one sky130_fd_sc_hd__dfxtp_1 as the load of clk_osc. A ring that does not os
 frequency, amplitude or phase, so its rows fail.
 
 The measurement code in `meas/` is Tcl, with tcltest cases in `tests/` and their inputs in
-`tests/cases/`. The planted fault `tests/faults/ring_swapped_outputs.patch` swaps the b and o_next
-connections of one stage and must fail a row at every corner, and `tests/faults/stage_mirror_output.patch`
-wires a mirror output of the drawn stage to the wrong net and must fail lvs.
+`tests/cases/`. The planted faults are listed under Tests.
 
 ## Tests
 
@@ -244,4 +242,18 @@ in `signoff/pending`.
 Each bench at one corner must finish within 10 minutes on an unloaded core. These are the longest
 runs of each bench that were timed, with the load of the machine at the time:
 
-@BENCH_TIMES@
+| bench | run | minutes | load of the 8-core machine |
+|---|---|---|---|
+| osc | tt, 4 us | 2.9 | about 0.4 (unloaded) |
+| range | ff_cold, 2 x 2.5 us | 6.7 | about 8 |
+| agc | tt, 7 us | 6.4 | about 6 |
+| cal | tt, fit, d_cosim and 3.15 us of transistors | 4.0 | about 6 |
+| cal | ff_cold, in the whole run below | 15.4 | 12 to 15 |
+| agc | ff_cold, in the whole run below | 17.6 | 12 to 15 |
+| flow | no corner | 3.4 | 12 to 15 |
+| kick, ota, servo, logic | slowest corner | under 0.5 | 12 to 15 |
+
+The whole run is `make test` in a scratch worktree of commit a65cba8, with the osc bench at 2.5 us,
+while other simulations and a stray multi-threaded ngspice run shared the machine; it took 52 minutes
+and 223 CPU-minutes. Its agc and cal runs at ff_cold passed 10 minutes only under that load. No bench
+was timed alone at every corner, and the CPU budget of 180 minutes is not met (`signoff/pending`, ci_cpu).
