@@ -115,7 +115,7 @@ You need the tools of the machine image: ngspice 45, xschem, tclsh with tcllib, 
 
 ![Sensor currents at tt](doc/osc_tt.png)
 
-The three sensor currents from the osc bench at tt and code 64, schematic netlists, in the `signoff run` at commit 81e203f.
+The three sensor currents from the osc bench at tt and code 64, written by `make osc` in a fresh clone of commit 7db6559 (schematic cells with the ring stages extracted from their layout).
 
 ## Ports
 

@@ -239,9 +239,8 @@ Worst THD of the three sensor currents at each corner, code 64, from the thd row
 
 ![Sensor currents at tt](osc_tt.png)
 
-The three sensor currents at tt and code 64, as `make osc` drew them in commit 2f79079. That circuit
-set its amplitude by OTA limiting and had no amplitude loops or servos, so its start-up is not that
-of the present circuit.
+The three sensor currents at tt and code 64, from the osc bench as `make osc` drew them in a fresh
+clone of commit 7db6559 (schematic cells with the ring stages extracted from their layout).
 
 ## Writing the tables
 
