@@ -29,7 +29,7 @@ set lines {
     characteristics dac_step {Frequency step between adjacent codes} {near 20 MHz} {extracted layout}
     characteristics cal_freq {Frequency error from 20 MHz after calibration} {calibrated code} model
     characteristics tran_freq {Frequency error from 20 MHz, transistors} {calibrated code} {extracted layout}
-    characteristics model_agree {Model against transistors, frequency} {calibrated code} model
+    characteristics model_agree {Model against transistors, frequency} {calibrated code} {model against schematic}
     characteristics cal_window {clk_osc edges counted in one window} {near 20 MHz} model
     characteristics power {Analog supply power} {calibrated code} {extracted layout}
     characteristics pin_dc {Sensor pin DC from vmid, worst of the three} {code 64} {extracted layout}
@@ -310,7 +310,13 @@ proc coverage {values all_corners} {
 }
 
 # Name where the figures come from
+#
+# A row of the model keeps its own source, because signoff names the netlist of the bench's cells
+# and the cal bench's cells are the ones that the model is fitted to.
 proc source_of {values fallback} {
+    if {[llength $values] > 0 && [string match model* $fallback]} {
+        return $fallback
+    }
     set names {}
     foreach entry $values {
         set name [dict get {schematic schematic layout {extracted layout} configured {}} [lindex $entry 2]]

@@ -105,36 +105,30 @@ schematic netlist with estimated wire loads, because no other cell is drawn yet.
 would mean that every cell of the bench is drawn, and model means the Verilog-A model.
 
 <!-- generated begin: characteristics -->
-Written by flow/datasheet.tcl from `signoff sim signoff/taphase.toml osc range cal --samples 0` (a development run at the five corners without the mismatch samples) at commit 8f7b073, 2026-12-25 12:53 UTC.
+Written by flow/datasheet.tcl from `signoff run signoff/taphase.toml` in the clean-clone run of `.ci/run` at commit 7db6559, 2026-12-25 15:31 UTC.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
 | Sensor peak current, mean of the three | code 64, tt |  | 19.11 |  | uA | at least 18, at most 22 | met on the schematic | schematic |
 | Sensor peak current, mean of the three | code 64, every corner | 15.64 | 19.11 | 23.36 | uA | at least 15, at most 25 | met on the schematic | schematic |
-| Sensor peak current, mean of the three | code 0, every corner | 15.8 | 19.13 | 23.59 | uA | at least 15, at most 25 | met on the schematic | schematic |
-| Sensor peak current, mean of the three | code 127, every corner | 15.12 | 18.87 | 23.41 | uA | at least 15, at most 25 | met on the schematic | schematic |
-| Sensor peak current, worst from the mean of the three | code 64, mismatch |  |  |  |  |  | not in this run |  |
+| Sensor peak current, mean of the three | code 0, every corner | 15.94 | 19.06 | 23.43 | uA | at least 15, at most 25 | met on the schematic | schematic |
+| Sensor peak current, mean of the three | code 127, every corner | 15.08 | 18.85 | 23.58 | uA | at least 15, at most 25 | met on the schematic | schematic |
+| Sensor peak current, worst from the mean of the three | code 64, mismatch, 30 samples at tt | 1.827 |  | 15.9 | % | at most 5 | missed on the schematic | schematic |
 | Phase spacing error from 120 degrees | code 64, every corner | 0.002676 | 0.003609 | 0.007853 | deg | at most 2 | met on the schematic | schematic |
-| Phase spacing error from 120 degrees | code 64, mismatch |  |  |  |  |  | not in this run |  |
+| Phase spacing error from 120 degrees | code 64, mismatch, 30 samples at tt | 0.4205 |  | 13.72 | deg | at most 2 | missed on the schematic | schematic |
 | THD of the sensor currents, worst of the three | code 64, every corner | -43.81 | -42.05 | -37.1 | dBc | at most -26 | met on the schematic | schematic |
 | Start-up, en to 90% of final peak | code 64, every corner | 0.09683 | 0.09683 | 0.2569 | us | at most 2 | met on the schematic | schematic |
-| Ring frequency | code 0, every corner | 10.74 | 13.31 | 16.08 | MHz | at most 17 | met on the schematic | schematic |
-| Ring frequency | code 127, every corner | 25.23 | 31.06 | 37.11 | MHz | at least 23 | met on the schematic | schematic |
-| Frequency step between adjacent codes | near 20 MHz, every corner | 0.5831 | 0.7388 | 0.9616 | % | at most 1 | met on the schematic | schematic |
-| Frequency error from 20 MHz after calibration | calibrated code |  |  |  | % | at most 1 | not measured |  |
-| Frequency error from 20 MHz, transistors | calibrated code, every corner | 0.03101 | 0.2894 | 0.2894 | % | at most 4 | met on the schematic | schematic |
-| Model against transistors, frequency | calibrated code |  |  |  | % | at most 3 | not measured |  |
-| clk_osc edges counted in one window | near 20 MHz |  |  |  | counts | at least 256 | not measured |  |
-| Analog supply power | calibrated code, tt |  | 1.293 |  | mW | at most 3 | met on the schematic | schematic |
+| Ring frequency | code 0, every corner | 10.62 | 13.35 | 16.12 | MHz | at most 17 | met on the schematic | schematic |
+| Ring frequency | code 127, every corner | 25.12 | 31.11 | 37.07 | MHz | at least 23 | met on the schematic | schematic |
+| Frequency step between adjacent codes | near 20 MHz, every corner | 0.6082 | 0.7186 | 0.8976 | % | at most 1 | met on the schematic | schematic |
+| Frequency error from 20 MHz after calibration | calibrated code, every corner | 0.07403 | 0.1364 | 0.2791 | % | at most 1 | met on the schematic | model |
+| Frequency error from 20 MHz, transistors | calibrated code, every corner | 0.1024 | 1.184 | 2.094 | % | at most 4 | met on the schematic | schematic |
+| Model against transistors, frequency | calibrated code, every corner | 0.2101 | 1.035 | 1.777 | % | at most 3 | met on the schematic | model against schematic |
+| clk_osc edges counted in one window | near 20 MHz, every corner | 320 | 321 | 321 | counts | at least 256 | met on the schematic | model |
+| Analog supply power | calibrated code, tt |  | 1.295 |  | mW | at most 3 | met on the schematic | schematic |
 | Sensor pin DC from vmid, worst of the three | code 64, every corner | 3.962 | 5.492 | 11.47 | mV | at most 60 | met on the schematic | schematic |
-| Sensor pin DC from vmid, worst of the three | code 64, mismatch |  |  |  |  |  | not in this run |  |
-| clk_osc frequency from the sensor frequency | code 64, mismatch |  |  |  |  |  | not in this run |  |
-
-These figures were not measured, for the reasons on the pending list:
-
-- Frequency error from 20 MHz after calibration, calibrated code: the calibration logic and the Verilog-A model are not built yet, so no calibrated frequency exists
-- Model against transistors, frequency, calibrated code: the Verilog-A model is not built yet, so there is nothing to compare with the transistors
-- clk_osc edges counted in one window, near 20 MHz: the window count comes from the calibration logic, which is not built yet
+| Sensor pin DC from vmid, worst of the three | code 64, mismatch, 30 samples at tt | 4.043 |  | 82.04 | mV | at most 60 | missed on the schematic | schematic |
+| clk_osc frequency from the sensor frequency | code 64, mismatch, 30 samples at tt | 0.000418 |  | 0.1535 | % | at most 0.5 | met on the schematic | schematic |
 <!-- generated end: characteristics -->
 
 The frequency errors are taken at the calibrated code. The other figures are taken at code 64,
@@ -147,15 +141,15 @@ The calibration logic is checked on its own, in Icarus and through the OpenROAD 
 sky130_fd_sc_hd.
 
 <!-- generated begin: logic -->
-Written by flow/datasheet.tcl from `signoff sim signoff/taphase.toml osc range cal --samples 0` (a development run at the five corners without the mismatch samples) at commit 8f7b073, 2026-12-25 12:53 UTC.
+Written by flow/datasheet.tcl from `signoff run signoff/taphase.toml` in the clean-clone run of `.ci/run` at commit 7db6559, 2026-12-25 15:31 UTC.
 
 | Figure | Conditions | Value | Unit | Limit | Status | Source |
 |---|---|---|---|---|---|---|
-| Failed checks of the self-checking bench |  |  |  |  | not in this run |  |
-| Outputs unknown after reset |  |  |  |  | not in this run |  |
-| Worst setup slack | ss and ff libraries, 5% derate |  |  |  | not in this run |  |
-| Worst hold slack | ss and ff libraries, 5% derate |  |  |  | not in this run |  |
-| Routing and antenna violations |  |  |  |  | not in this run |  |
+| Failed checks of the self-checking bench |  | 0 | failures | at most 0 | met | RTL in Icarus |
+| Outputs unknown after reset |  | 0 | outputs | at most 0 | met | RTL in Icarus |
+| Worst setup slack | ss and ff libraries, 5% derate | 18.93 | ns | at least 0 | met | routed block |
+| Worst hold slack | ss and ff libraries, 5% derate | 0.0988 | ns | at least 0 | met | routed block |
+| Routing and antenna violations |  | 0 | violations | at most 0 | met | routed block |
 <!-- generated end: logic -->
 
 ## Calibration
@@ -221,7 +215,7 @@ Ring frequency against code at each corner, from the record "taphase at codes 0,
 <!-- generated begin: figure-startup -->
 ![Sensor currents after en](datasheet_startup.png)
 
-The current of iout_p0 and the peak of each cycle of the three sensor currents after en rises, at tt and code 64, from the osc bench of `signoff sim signoff/taphase.toml osc range cal --samples 0` (a development run at the five corners without the mismatch samples) at commit 8f7b073, 2026-12-25 12:53 UTC, written by flow/datasheet.tcl.
+The current of iout_p0 and the peak of each cycle of the three sensor currents after en rises, at tt and code 64, from `/work/ci_clone/build/signoff/taphase/spec/osc/tt/osc.dat`, written by flow/datasheet.tcl.
 <!-- generated end: figure-startup -->
 
 While en is low the control of each amplitude loop is preset above its holding point, so the ring
@@ -234,7 +228,7 @@ allow for it at the electrodes and in the receiver.
 <!-- generated begin: figure-thd -->
 ![THD at each corner](datasheet_thd.png)
 
-Worst THD of the three sensor currents at each corner, code 64, from the thd row of `signoff sim signoff/taphase.toml osc range cal --samples 0` (a development run at the five corners without the mismatch samples) at commit 8f7b073, 2026-12-25 12:53 UTC, written by flow/datasheet.tcl. The dashed line is the limit and the dotted line the stretch goal.
+Worst THD of the three sensor currents at each corner, code 64, from the thd row of `signoff run signoff/taphase.toml` in the clean-clone run of `.ci/run` at commit 7db6559, 2026-12-25 15:31 UTC, written by flow/datasheet.tcl. The dashed line is the limit and the dotted line the stretch goal.
 <!-- generated end: figure-thd -->
 
 ![Sensor currents at tt](osc_tt.png)
