@@ -33,17 +33,34 @@ proc run_ngspice {deck log} {
     return $text
 }
 
-# Keep the rows of a waveform before t_end
-proc slice_before {data t_end} {
+# Keep the rows of a waveform from t_start to before t_end
+proc slice_between {data t_start t_end} {
     set times [meas::scale $data]
+    set first [meas::find_index $times $t_start]
     set last [expr {[meas::find_index $times $t_end] - 1}]
     set columns [dict create]
     dict for {name values} [dict get $data columns] {
-        dict set columns $name [lrange $values 0 $last]
+        dict set columns $name [lrange $values $first $last]
     }
     dict set data columns $columns
-    dict set data rows [expr {$last + 1}]
+    dict set data rows [expr {$last - $first + 1}]
     return $data
+}
+
+# Measure the currents over the last whole cycles of one code's segment
+#
+# Ten cycles are taken where they fit. A code far from 20 MHz (a code bus in the wrong order) can
+# leave fewer in a short segment, and then as many as fit are taken, down to four.
+proc segment_currents {data t_start t_end} {
+    set segment [slice_between $data [expr {$t_start + 50e-9}] $t_end]
+    set currents {i(vsense0) i(vsense1) i(vsense2)}
+    for {set cycles 10} {$cycles >= 4} {incr cycles -1} {
+        if {![catch {meas::analyze_currents $segment $currents -cycles $cycles -min_peak 1e-6} result]} {
+            return $result
+        }
+    }
+    error "fewer than four whole cycles from [format %.2f [expr {$t_start * 1e6}]] to\
+        [format %.2f [expr {$t_end * 1e6}]] us: $result"
 }
 
 # Write the code sources' levels for two codes
@@ -68,13 +85,9 @@ proc run_transistors {chosen neighbour} {
     run_ngspice $path [file join $folder cal_tran.log]
 
     set data [meas::read_wrdata [file join $folder cal_tran.dat]]
-    set currents {i(vsense0) i(vsense1) i(vsense2)}
-    set before [meas::analyze_currents [slice_before $data $t_step] $currents -min_peak 1e-6]
-    set neighbouring [meas::analyze_currents [slice_before $data $t_back] $currents -min_peak 1e-6]
-    set after [meas::analyze_currents $data $currents -min_peak 1e-6]
-    if {[lindex [dict get $neighbouring window] 0] <= $t_step || [lindex [dict get $after window] 0] <= $t_back} {
-        error "ten cycles reach back past a code step"
-    }
+    set before [segment_currents $data 0 $t_step]
+    set neighbouring [segment_currents $data $t_step $t_back]
+    set after [segment_currents $data $t_back $t_end]
     lassign [dict get $after window] t0 t1
     set supply [dict get [meas::column_stats $data i(vsupply) $t0 $t1] mean]
     return [dict create f_before [dict get $before frequency] f_neighbour [dict get $neighbouring frequency] \
