@@ -3,10 +3,10 @@
 
 package require Tcl 8.6
 
-set usage "usage: sweep.tcl spread|critical|codes|crossings ?-jobs N? ?-out FOLDER? ?-benches {BENCH ...}?"
+set usage "usage: sweep.tcl spread|critical|codes|crossings|powerup ?-jobs N? ?-out FOLDER? ?-benches {BENCH ...}? ?-delays {US ...}?"
 set sweep [lindex $argv 0]
-array set option {-jobs 2 -out runs -benches {ota kick servo range}}
-if {$sweep ni {spread critical codes crossings} || [llength $argv] % 2 != 1} {
+array set option {-jobs 2 -out runs -benches {ota kick servo range} -delays {2 4 6}}
+if {$sweep ni {spread critical codes crossings powerup} || [llength $argv] % 2 != 1} {
     puts stderr $usage
     exit 2
 }
@@ -38,17 +38,22 @@ set started [clock seconds]
 # Run signoff sim and collect the figures it prints for each bench and corner
 proc signoff_sim {config benches args} {
     global work option
-    set command [list signoff sim $config {*}$benches {*}$args --samples 0 -j $option(-jobs) --out $work/sim]
+    set folder sim
+    if {[lindex $args 0] eq "-folder"} {
+        set args [lassign $args -> folder]
+    }
+    set command [list signoff sim $config {*}$benches {*}$args --samples 0 -j $option(-jobs) --out $work/$folder]
     puts "sweep: [join $command]"
-    set log [open $work/sim.log w]
+    set log [open $work/$folder.log w]
     set pipe [open |[concat $command 2>@1] r]
     set figures [dict create]
     while {[gets $pipe line] >= 0} {
         puts $log $line
         puts "  $line"
-        if {[regexp {^(\w+) (\w+): (\w+=.*)$} $line -> bench corner text]} {
+        # A run at a parameter (--at) prints it after the corner, and its figures keep it as a suffix
+        if {[regexp {^(\w+) (\w+)( \S+)?: (\w+=.*)$} $line -> bench corner at text]} {
             foreach {-> name value} [regexp -all -inline {(\w+)=([^,\s]+)} $text] {
-                dict set figures $corner $bench.$name $value
+                dict set figures $corner $bench.$name$at $value
             }
         }
     }
@@ -57,7 +62,7 @@ proc signoff_sim {config benches args} {
         error "signoff sim did not run: $message"
     }
     if {[dict size $figures] == 0} {
-        error "signoff sim printed no figures (see $work/sim.log)"
+        error "signoff sim printed no figures (see $work/$folder.log)"
     }
     return $figures
 }
@@ -368,6 +373,97 @@ proc sweep_crossings {} {
                 [string trim [slurp $work/sim/spec/table.md]]] \
             Figures [list [table {Corner Figure Value} $rows]]] \
         {corner figure value} $rows
+}
+
+# --- powerup ----------------------------------------------------------------------------------
+
+proc sweep_powerup {} {
+    global option
+    set delays [lsort -real $option(-delays)]
+    set figures [signoff_sim sweeps/sweeps.toml powerup --at en_delay_us=[join $delays ,]]
+    set settled [signoff_sim signoff/taphase.toml osc -folder sim_osc]
+
+    # Sort each power-up figure by corner and delay
+    set runs [dict create]
+    dict for {corner values} $figures {
+        dict for {key value} $values {
+            if {[regexp {^powerup\.(\w+) en_delay_us=(\S+)$} $key -> name delay]} {
+                dict set runs $corner [expr {double($delay)}] $name $value
+            }
+        }
+    }
+
+    # Tabulate each corner's delays, then the osc bench from a settled supply
+    set rows {}
+    set startups [dict create]
+    foreach {corner cap} [corners signoff/taphase.limits.toml] {
+        foreach delay $delays {
+            set values {}
+            if {[dict exists $runs $corner [expr {double($delay)}]]} {
+                set values [dict get $runs $corner [expr {double($delay)}]]
+            }
+            set row [list $corner $delay]
+            foreach {name format} {startup_us %.3f sensor_peak_ua %.2f thd_dbc %.1f phase_err_deg %.3f
+                                   vmid_change_mv %.1f vpin_change_mv %.1f} {
+                lappend row [expr {[dict exists $values $name] ? [format $format [dict get $values $name]] : "none"}]
+            }
+            lappend rows $row
+            dict set startups $delay $corner [lindex $row 2]
+        }
+        lappend rows [list $corner settled [figure $settled $corner osc.startup_us %.3f] \
+            [figure $settled $corner osc.sensor_peak_ua %.2f] [figure $settled $corner osc.thd_dbc %.1f] \
+            [figure $settled $corner osc.phase_err_deg %.3f] - -]
+    }
+
+    # Judge each delay against 2 us; a start-up not measured counts as missed
+    set summary {}
+    set least none
+    set meeting 1
+    foreach delay [lsort -real -decreasing $delays] {
+        set missed {}
+        set worst 0.0
+        dict for {corner startup} [dict get $startups $delay] {
+            if {$startup eq "none" || $startup > 2.0} {
+                lappend missed $corner
+            } else {
+                set worst [expr {max($worst, $startup)}]
+            }
+        }
+        set summary [linsert $summary 0 [list $delay [expr {$missed eq "" ? "none" : [join $missed ", "]}] \
+            [expr {$missed eq "" ? [format %.3f $worst] : "-"}]]]
+        if {$meeting && $missed eq ""} {
+            set least $delay
+        } else {
+            set meeting 0
+        }
+    }
+    if {$least eq "none"} {
+        set verdict "Start-up misses 2 us at some corner at every delay of this run."
+    } else {
+        set verdict "Start-up meets 2 us at every corner with en $least us after the ramp, and at every\
+            longer delay of this run."
+    }
+    puts "powerup: $verdict"
+
+    write_record "taphase start-up after power-up" [list \
+        "The whole macro runs on the bench fixture at code 64 through `signoff sim` of the powerup bench, on\
+        the netlists that sign-off uses. vdda, the receiver's 0.9 V virtual grounds, the code inputs and the\
+        PTAT reference rise together from 0 V to their final values in 1 us, with en low. en rises\
+        en_delay_us after the ramp ends, and the run goes on 3 us past en. The start-up time is measured as\
+        in the osc bench, from en's 50% point until every cycle of each sensor current stays at 90% of its\
+        final peak, the peak over the last ten cycles." \
+        "A figure shown as none was not printed: the measurement found fewer than twelve whole cycles in the\
+        second half of the record, because the ring had stopped or had not settled there, or the run failed\
+        (see `build/sweep/powerup/sim.log` and `sim_osc.log`). The vmid and vpin changes are the mean over\
+        the last microsecond less the value at the en edge, so they hold the settling still left at en and\
+        the shift that the running ring causes. The rows marked settled are the osc bench of the same run,\
+        which starts from its DC operating point with en at 100 ns and runs 4 us."] \
+        [list \
+            "Start-up against the delay" [list [table {{en delay (us)} {Corners missing 2 us} {Worst start-up (us)}} \
+                $summary] $verdict] \
+            Figures [list [table {Corner {en delay (us)} {Start-up (us)} {Sensor peak (uA)} {THD (dBc)}\
+                {Phase error (deg)} {vmid change (mV)} {vpin change (mV)}} $rows]]] \
+        {corner en_delay_us startup_us sensor_peak_ua thd_dbc phase_err_deg vmid_change_mv vpin_change_mv} $rows
 }
 
 if {[catch {sweep_$sweep} message]} {
