@@ -538,3 +538,9 @@ serious.
      - moderate
      - As 49: the source is a W=4 L=1 mirror of the pair's drain current.
      - osc at ss_hot and the crossings (``pin_dc_err_mv``, ``thd_dbc``)
+   * - 52
+     - en 2 us after a 1 us supply ramp, before vmid and the servos settle: start-up misses 2 us
+       at tt, ss_cold and ss_hot.
+     - moderate
+     - en must rise at least 6 us after the ramp.
+     - ``make powerup`` (runs/powerup.md)

@@ -23,7 +23,7 @@ set lines {
     characteristics phase {Phase spacing error from 120 degrees} {code 64} {extracted layout}
     characteristics phase_mismatch {Phase spacing error from 120 degrees} {code 64, mismatch} {extracted layout}
     characteristics thd {THD of the sensor currents, worst of the three} {code 64} {extracted layout}
-    characteristics startup {Start-up, en to 90% of final peak} {code 64} {extracted layout}
+    characteristics startup {Start-up, en to 90% of final peak} {code 64, settled supply} {extracted layout}
     characteristics range_low {Ring frequency} {code 0} {extracted layout}
     characteristics range_high {Ring frequency} {code 127} {extracted layout}
     characteristics dac_step {Frequency step between adjacent codes} {near 20 MHz} {extracted layout}

@@ -42,7 +42,7 @@ proc line_of {text label} {
 test datasheet-1.1 {start-up takes min and max over the corners and typical at tt} -body {
     set result [generate good]
     list [dict get $result status] [line_of [dict get $result text] {Start-up, en to 90% of final peak}]
-} -result {0 {{| Start-up, en to 90% of final peak | code 64, every corner | 0.1039 | 0.1502 | 0.257 | us | at most 2 | met on the schematic | schematic |}}}
+} -result {0 {{| Start-up, en to 90% of final peak | code 64, settled supply, every corner | 0.1039 | 0.1502 | 0.257 | us | at most 2 | met on the schematic | schematic |}}}
 
 test datasheet-1.2 {negative figures keep their order} -body {
     line_of [dict get [generate good] text] {THD of the sensor currents, worst of the three}

@@ -77,11 +77,25 @@ supplied from vdda, and clk_osc drives one sky130_fd_sc_hd__dfxtp_1 on the same 
 | Temperature | -20 | 27 | 85 | C |
 | Reference current iref | 8.43 | 10 | 11.93 | uA |
 | clk_ref frequency | | 1 | | MHz |
+| Delay from vdda within its range to the rising edge of en | 6 | | | us |
 
 The reference current must be proportional to absolute temperature, I = 10 uA x T/300.15 K, so it is
 10 uA at 27 C and runs from 8.43 uA at -20 C to 11.93 uA at 85 C. In weak inversion gm/I goes as
-1/T, so a PTAT reference holds the frequency nearly flat over temperature. The testbenches feed iref
-from a source with 20 MOhm of output resistance through 1 kOhm.
+1/T, so a PTAT reference reduces the drift of the frequency with temperature, but it does not remove
+it. A calibrated code holds the frequency within +-1% only near the temperature and supply at which the
+calibration ran, so run the calibration again (rst_n, then start) after either changes. The
+testbenches feed iref from a source with 20 MOhm of output resistance through 1 kOhm.
+
+After power-up vmid charges the ring capacitors, the amplitude loops' filters and the servo presets
+through its divider, and the pin and balance servos follow their nodes through 3 MOhm, so the macro
+needs several microseconds to settle before en rises. In the record "taphase start-up after power-up"
+(`runs/powerup.md`, commit 78c3066, code 64, schematic cells with the ring stages extracted), the
+supply ramps from 0 V in 1 us. With en raised 2 us after the ramp, vmid still rose by 71 to 112 mV
+after en at tt and the slow corners, and start-up missed the 2 us limit at tt, ss_cold and ss_hot. With
+en raised 6 us after the ramp, vmid moved by at most 7 mV and start-up was at most 1.45 us at every
+corner. At 4 us every corner still met the limit, but ss_cold reached 1.71 us, which leaves little
+margin for the layout and the mismatch that the record does not cover. The start-up figures of the
+characteristics table are taken from a settled supply, where they are at most 0.26 us.
 
 Each electrode is modelled as 10 kOhm in series with 1 pF, returned to a 0.9 V virtual ground, and
 iout_n0 to iout_n2 go straight to 0.9 V. Every figure below is taken with these loads.
@@ -117,7 +131,7 @@ Written by flow/datasheet.tcl from `signoff run signoff/taphase.toml` in the cle
 | Phase spacing error from 120 degrees | code 64, every corner | 0.002676 | 0.003609 | 0.007853 | deg | at most 2 | met on the schematic | schematic |
 | Phase spacing error from 120 degrees | code 64, mismatch, 30 samples at tt | 0.4205 |  | 13.72 | deg | at most 2 | missed on the schematic | schematic |
 | THD of the sensor currents, worst of the three | code 64, every corner | -43.81 | -42.05 | -37.1 | dBc | at most -26 | met on the schematic | schematic |
-| Start-up, en to 90% of final peak | code 64, every corner | 0.09683 | 0.09683 | 0.2569 | us | at most 2 | met on the schematic | schematic |
+| Start-up, en to 90% of final peak | code 64, settled supply, every corner | 0.09683 | 0.09683 | 0.2569 | us | at most 2 | met on the schematic | schematic |
 | Ring frequency | code 0, every corner | 10.62 | 13.35 | 16.12 | MHz | at most 17 | met on the schematic | schematic |
 | Ring frequency | code 127, every corner | 25.12 | 31.11 | 37.07 | MHz | at least 23 | met on the schematic | schematic |
 | Frequency step between adjacent codes | near 20 MHz, every corner | 0.6082 | 0.7186 | 0.8976 | % | at most 1 | met on the schematic | schematic |
@@ -131,11 +145,12 @@ Written by flow/datasheet.tcl from `signoff run signoff/taphase.toml` in the cle
 | clk_osc frequency from the sensor frequency | code 64, mismatch, 30 samples at tt | 0.000418 |  | 0.1535 | % | at most 0.5 | met on the schematic | schematic |
 <!-- generated end: characteristics -->
 
-The frequency errors are taken at the calibrated code. The other figures are taken at code 64,
-because the sensor currents do not follow the code, as the rows at codes 0 and 127 show. Start-up is
-the time from en's 50% point until the peak of every cycle of each sensor current stays at 90% of its
-final peak or more. Peak is half the peak-to-peak over the last 10 whole cycles, phase is taken from
-each current's fundamental, and THD from harmonics 2 to 9.
+The frequency errors are taken at the calibrated code. The other figures are taken at code 64, because
+the sensor currents do not follow the code, as the rows at codes 0 and 127 show. Start-up is taken from
+a settled supply (see operating conditions), as the time from en's 50% point until the peak of every
+cycle of each sensor current stays at 90% of its final peak or more. Peak is half the peak-to-peak over
+the last 10 whole cycles, phase is taken from each current's fundamental, and THD from harmonics 2 to
+9.
 
 The calibration logic is checked on its own, in Icarus and through the OpenROAD flow on
 sky130_fd_sc_hd.
@@ -154,13 +169,14 @@ Written by flow/datasheet.tcl from `signoff run signoff/taphase.toml` in the cle
 
 ## Calibration
 
-After reset the code is 64 and en is low, so the ring is clamped and draws no tail current. When
-start is seen high, taphase_cal raises en, which kicks the ring, and searches the code from the MSB.
-For each bit it sets the bit, waits 4 clk_ref cycles for the ring to settle and then counts clk_osc
-rising edges over 16 clk_ref cycles. The bit is kept if the count is 320 or less (20 MHz over 16 us).
-After bit 0 it counts at the code and at the code + 1 and keeps the one whose count is nearer to 320
-(a tie keeps the code). Then done rises, and code holds until the next reset. A second start is
-ignored.
+After reset the code is 64 and en is low, so the ring is clamped and draws no tail current. Do not
+assert start until vdda has been within its range for the delay of the operating conditions (6 us),
+because en raised sooner can miss the start-up time. When start is seen high, taphase_cal raises en,
+which kicks the ring, and searches the code from the MSB. For each bit it sets the bit, waits 4 clk_ref
+cycles for the ring to settle and then counts clk_osc rising edges over 16 clk_ref cycles. The bit is
+kept if the count is 320 or less (20 MHz over 16 us). After bit 0 it counts at the code and at the
+code + 1 and keeps the one whose count is nearer to 320 (a tie keeps the code). Then done rises, and
+code holds until the next reset. A second start is ignored.
 
 | Step | clk_ref cycles |
 |---|---|
