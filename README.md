@@ -267,5 +267,6 @@ runs of each bench that were timed, with the load of the machine at the time:
 The whole run is `make test` in a scratch worktree of commit a65cba8, with the osc bench at 2.5 us,
 while other simulations and a stray multi-threaded ngspice run shared the machine; it took 52 minutes
 and 223 CPU-minutes. Its agc and cal runs at ff_cold passed 10 minutes only under that load. No bench
-was timed alone at every corner. The clean-clone `.ci/run` of commit 7db6559 took 62 minutes and 319
-CPU-minutes on 8 cores, so the CPU budget of 180 minutes is not met (`signoff/pending`, ci_cpu).
+was timed alone at every corner. The clean-clone `.ci/run` of commit 6be381e took 72 minutes and 392
+CPU-minutes on 8 cores (7db6559: 62 and 319), so the CPU budget of 180 minutes is not met
+(`signoff/pending`, ci_cpu).
