@@ -16,7 +16,8 @@ vcode1 code_drive1 0 0
 vcode0 code_drive0 0 0
 
 * The fixture's reference is on from t = 0. Take back the part of its current that the supply has not
-* reached yet, so iref rises with vdda.
+* reached yet, so iref rises with vdda. The law repeats that of the fixture's bref and must follow it;
+* scaling bref itself moved every bench's figures by solver noise.
 bramp iref_source vdd I = 10u*(temper+273.15)/300.15*(1 - min(1, max(0, v(vdd))/{vdd}))
 
 .csparam ramp = {ramp}
